@@ -116,6 +116,8 @@ def phase_margin(frequency_hz, loop_gain):
     magnitude = np.abs(loop_gain)
     if magnitude[0] <= 1:
         raise MeasureError("loop gain is below unity at the lowest frequency")
+    if abs(loop_gain[0].imag) > loop_gain[0].real:
+        raise MeasureError("loop gain at the lowest frequency is not near +|T|: check its sign")
     below = np.nonzero(magnitude <= 1)[0]
     if below.size == 0:
         raise MeasureError("loop gain never falls to unity")

@@ -40,7 +40,7 @@ def run(deck_text, folder, name, timeout_s=1800):
 def check_log(text, where):
     for line in text.splitlines():
         lower = line.lower()
-        if lower.startswith(("warning", "note")):
+        if lower.startswith(("warning", "note")) or FIGURE.match(line):
             continue
         if any(word in lower for word in FATAL) and "measure" not in lower:
             raise SimulationError(f"{where}: {line.strip()}")

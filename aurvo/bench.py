@@ -1,0 +1,99 @@
+"""Command benches of the macro: each trims at 27 C first, then measures at the corner."""
+
+import os
+import sys
+
+import numpy as np
+
+from aurvo import circuit, measure, trim
+
+MID = 0.35
+TRANSFER_INPUTS = np.round(np.linspace(0.1, 0.6, 21), 4)
+
+
+def trimmed(setting):
+    try:
+        code, _ = trim.search(setting)
+    except trim.TrimError as exc:
+        print(f"{exc}; measuring at the best code", file=sys.stderr)
+        code = exc.code
+    return code
+
+
+def idd(setting):
+    code = trimmed(setting)
+    text = circuit.deck(setting, setting.temp, code, [(0, MID)], 0.3e-6, 1.5e-6,
+                        ["v(fbuf)", "i(vsupply)"], step=0.1e-9)
+    waves = circuit.simulate(setting, "idd", text)
+    edges = measure.crossings(waves["time"], waves["v(fbuf)"], setting.vdd / 2, "rise")
+    edges = edges[edges > 0.7e-6]
+    if edges.size < 10:
+        raise measure.MeasureError("ring not running for the supply current window")
+
+    # whole periods only, so the switching current averages exactly
+    time, current = waves["time"], -waves["i(vsupply)"]
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    average = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    return {"ivdda_ua": average * 1e6}
+
+
+def transfer(setting):
+    code = trimmed(setting)
+    settle, window = 0.4e-6, 0.8e-6
+    span = settle + window
+    start = 0.3e-6
+    points = [(0, TRANSFER_INPUTS[0])]
+    for index in range(1, len(TRANSFER_INPUTS)):
+        t0 = start + index * span
+        points += [(t0, TRANSFER_INPUTS[index - 1]), (t0 + 0.5e-9, TRANSFER_INPUTS[index])]
+    stop = start + len(TRANSFER_INPUTS) * span
+    text = circuit.deck(setting, setting.temp, code, points, 0.2e-6, stop,
+                        ["v(fbuf)", "v(xdut.outp)", "v(xdut.outn)"], step=0.1e-9)
+    waves = circuit.simulate(setting, "transfer", text, timeout_s=1200)
+    time = waves["time"]
+    differential = waves["v(xdut.outp)"] - waves["v(xdut.outn)"]
+    frequencies, swings = [], []
+    for index, vin in enumerate(TRANSFER_INPUTS):
+        begin = start + index * span + settle
+        end = begin + window
+        frequency = measure.frequency(time, waves["v(fbuf)"], setting.vdd / 2, begin, end)
+        swing = measure.peak_to_peak(time, differential, begin, end)
+        frequencies.append(frequency)
+        swings.append(swing)
+        print(f"vin {vin:.3f} V: {frequency / 1e6:.3f} MHz, swing {swing:.3f} V", file=sys.stderr)
+    gains = measure.local_gains(TRANSFER_INPUTS, frequencies)
+    return {"kvco_min_mhz_per_v": float(gains.min()) / 1e6,
+            "swing_variation_pct": measure.variation_pct(swings)}
+
+
+def startup(setting):
+    vin = float(os.environ.get("SIGNOFF_VIN", "0.1"))
+    code = trimmed(setting)
+    en_rise, stop = 0.5e-6, 2.5e-6
+    text = circuit.deck(setting, setting.temp, code, [(0, vin)], en_rise, stop,
+                        ["v(fbuf)"], step=0.05e-9)
+    waves = circuit.simulate(setting, "startup", text)
+    try:
+        delay = measure.start_time(waves["time"], waves["v(fbuf)"], setting.vdd / 2, en_rise)
+    except measure.MeasureError as exc:
+        # no settled oscillation in the record: the record length is a lower bound
+        print(f"no start-up inside the record ({exc})", file=sys.stderr)
+        delay = stop - en_rise
+    return {"t_osc_ns": delay * 1e9}
+
+
+BENCHES = {"idd": idd, "transfer": transfer, "startup": startup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m aurvo.bench {{{','.join(BENCHES)}}}")
+    setting = circuit.Setting.from_environment()
+    results = BENCHES[argv[1]](setting)
+    for name, value in results.items():
+        print(f"{name}={value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,139 @@
+"""The bench circuit around the aurvo macro, shared by every command bench."""
+
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from aurvo import ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+DRIVER_CELLS = ("sky130_fd_sc_hd__clkbuf_1", "sky130_fd_sc_hd__buf_2")
+
+# fout wire to the counter's clock buffer, estimated
+FOUT_WIRE_F = 10e-15
+
+
+@dataclass
+class Setting:
+    """One operating point of the bench: what the corner and the row give."""
+
+    corner: str
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    temp: float
+    seed: str = ""
+    extra: dict = field(default_factory=dict)
+
+    @classmethod
+    def from_environment(cls):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                     "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SystemExit(f"missing environment: {', '.join(missing)} (run through signoff)")
+        return cls(corner=os.environ["SIGNOFF_CORNER"],
+                   header=Path(os.environ["SIGNOFF_HEADER"]),
+                   netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                   folder=Path(os.environ["SIGNOFF_DIR"]),
+                   vdd=float(os.environ["SIGNOFF_VDD"]),
+                   temp=float(os.environ["SIGNOFF_TEMP"]),
+                   seed=os.environ.get("SIGNOFF_SEED", ""))
+
+
+def header_at(setting, temp):
+    """The corner's model header with its temperature and supply set here."""
+    text = setting.header.read_text()
+    if not re.search(r"^\.temp\s", text, re.M) or not re.search(r"^\.param\s+vdd\s*=", text, re.M):
+        raise ngspice.SimulationError(f"{setting.header}: no .temp or vdd line to set")
+    text = re.sub(r"^\.temp\s.*$", f".temp {temp:g}", text, flags=re.M)
+    text = re.sub(r"^\.param\s+vdd\s*=.*$", f".param vdd={setting.vdd:g}", text, flags=re.M)
+    return text
+
+
+def driver_cells(folder):
+    """Copy the kit's driver and clock buffer cells into the run folder."""
+    target = Path(folder) / "driver_cells.spice"
+    if target.exists():
+        return target
+    text = STANDARD_CELLS.read_text()
+    found = []
+    for name in DRIVER_CELLS:
+        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
+        if not match:
+            raise ngspice.SimulationError(f"{STANDARD_CELLS}: no subcircuit {name}")
+        found.append(match.group(0))
+    target.write_text("\n\n".join(found) + "\n")
+    return target
+
+
+def trim_sources(code):
+    if not 0 <= code <= 31:
+        raise ValueError(f"trim code {code} outside 0..31")
+    lines = []
+    for bit in range(5):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        lines.append(f"vtrim{bit} trim{bit} 0 {level}")
+    return "\n".join(lines)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
+
+
+def deck(setting, temp, code, vin_points, en_rise, stop, save, step=None, extra=""):
+    """A transient deck of the whole macro, writing the saved vectors to bench.raw.
+
+    vin_points is a PWL list of (time, volts) for the source behind 10 kOhm.
+    en rises at en_rise with a 0.2 ns edge into a kit buffer.
+    """
+    step = step or stop / 2000
+    edge = 0.2e-9
+    en_wave = pwl([(0, 0), (en_rise, 0), (en_rise + edge, "{vdd}")]) if en_rise is not None else "0"
+    return f"""aurvo bench
+{header_at(setting, temp)}
+.include {setting.netlist}
+.include {ROOT / 'spice' / 'aurvo.spice'}
+.include {driver_cells(setting.folder)}
+
+* supplies and reference
+vsupply vdda 0 {{vdd}}
+vlogic vddd 0 {{vdd}}
+iiref 0 iref 2u
+
+* input through the rssi source impedance
+vinput vin_source 0 {pwl(vin_points)}
+rsource vin_source vin 10k
+
+* en from a logic driver
+venable en_drive 0 {en_wave}
+xendriver en_drive 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+
+* trim pins
+{trim_sources(code)}
+
+xdut vdda 0 vin iref en trim4 trim3 trim2 trim1 trim0 fout aurvo
+
+* counter clock pin
+xclock fout 0 0 vddd vddd fbuf sky130_fd_sc_hd__clkbuf_1
+cwire fout 0 {FOUT_WIRE_F:g}
+{extra}
+.tran {step:.4g} {stop:.6g}
+.control
+set num_threads=1
+set filetype=binary
+save {' '.join(save)}
+run
+write bench.raw {' '.join(save)}
+.endc
+.end
+"""
+
+
+def simulate(setting, name, text, timeout_s=900):
+    folder = setting.folder / name
+    ngspice.run(text, folder, "bench", timeout_s=timeout_s)
+    return ngspice.read_raw(folder / "bench.raw")

@@ -1,0 +1,78 @@
+"""Whole-circuit conversion: the macro in ngspice, the counter RTL in Icarus through d_cosim."""
+
+import re
+import subprocess
+import sys
+
+from aurvo import bench, circuit, ngspice
+
+CLOCK_PERIOD = 1e-6
+CLOCK_START = 0.1e-6
+EN_RISE = 2.3e-6
+# windows start one clk cycle after en has passed two flip-flops
+FIRST_WINDOW = CLOCK_START + 5 * CLOCK_PERIOD
+WINDOW = 8 * CLOCK_PERIOD
+# the count reaches the window arithmetic two clk cycles after the ring made it
+SAMPLE_LAG = 2 * CLOCK_PERIOD
+INPUTS = (0.35, 0.6, 0.1)
+CODE_LINE = re.compile(r"^code (\d+) at (\d+) ns$", re.M)
+
+COUNTER_LINES = """
+* system clock and reset from logic drivers
+vclock clk_drive 0 pulse(0 {{vdd}} {clock_start:g} 0.2n 0.2n {half:g} {period:g})
+xclockdriver clk_drive 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
+vreset reset_drive 0 pwl(0 {{vdd}} 50n {{vdd}} 50.2n 0 1u 0 1.0002u {{vdd}})
+xresetdriver reset_drive 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2
+
+* counter in Icarus; one threshold, so no unknown band doubles an edge
+abridge [fbuf clk rst_n en] [fout_d clk_d rst_n_d en_d] to_digital
+.model to_digital adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=20p fall_delay=20p
+acounter [fout_d clk_d rst_n_d en_d] [code7 code6 code5 code4 code3 code2 code1 code0 valid] counter
+.model counter d_cosim simulation="ivlng" sim_args=["cosim_counter"] delay=100p
+"""
+
+
+def compile_counter(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [circuit.ROOT / "rtl" / "aurvo_counter.sv", circuit.ROOT / "benches" / "cosim_counter.sv"]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "cosim_counter"),
+                             *map(str, sources)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ngspice.SimulationError(f"iverilog failed: {result.stderr.strip()}")
+
+
+def convert(setting):
+    code = bench.trimmed(setting)
+    folder = setting.folder / "convert"
+    compile_counter(folder)
+
+    # each input holds for one whole window, as the ring sees it
+    points = [(0, INPUTS[0])]
+    for index in range(1, len(INPUTS)):
+        t0 = FIRST_WINDOW - SAMPLE_LAG + index * WINDOW
+        points += [(t0, INPUTS[index - 1]), (t0 + 0.5e-9, INPUTS[index])]
+    stop = FIRST_WINDOW + len(INPUTS) * WINDOW + 0.6 * CLOCK_PERIOD
+    extra = COUNTER_LINES.format(clock_start=CLOCK_START, half=CLOCK_PERIOD / 2 - 0.2e-9,
+                                 period=CLOCK_PERIOD)
+    text = circuit.deck(setting, setting.temp, code, points, EN_RISE, stop, ["v(fbuf)"],
+                        step=0.5e-9, extra=extra)
+    log = ngspice.run(text, folder, "bench", timeout_s=1500)
+
+    codes = [(int(value), int(time)) for value, time in CODE_LINE.findall(log)]
+    if len(codes) != len(INPUTS):
+        raise ngspice.SimulationError(f"{len(codes)} codes from the counter, {len(INPUTS)} expected")
+    for vin, (value, time) in zip(INPUTS, codes):
+        print(f"code at {vin:.2f} V: {value} (valid at {time} ns)", file=sys.stderr)
+    mid, top, bottom = (value for value, _ in codes)
+    return {"code_mid": mid, "code_span": top - bottom}
+
+
+def main():
+    setting = circuit.Setting.from_environment()
+    for name, value in convert(setting).items():
+        print(f"{name}={value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,75 @@
+.subckt aurvo_input vdda vssa vin vbp vbn ictl
+
+* follower sources, 2 uA each
+xmp_s1a out1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_s1b out1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_s2a out2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_s2b out2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* matched followers
+xmp_f1 vssa vin out1 out1 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; area for offset, 1 mV is 1% at 0.1 V
+xmp_f2 vssa top out2 out2 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* first stage tail, 3 uA
+xmn_ta common vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_tb common vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_tc common vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* first stage pair and mirror
+* the feedback follower drives the diode side, so a rising out2 lowers the pass gate through the inverting second stage.
+xmn_p1 mirror out2 common vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_p2 first out1 common vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_m1a mirror mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; wide for pair headroom at ss_cold
+xmp_m1b mirror mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_m1c mirror mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_m2a first mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_m2b first mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_m2c first mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* second stage, 3 uA
+* the unit ratio of xmp_g* to the mirror matches the sink to the tail, so first sits at the mirror voltage and the systematic offset cancels.
+* the sink must not be weaker than the tail, or the miller cap drags the gate up on a falling input.
+xmp_g1 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_g2 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_g3 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_g4 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_g5 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_g6 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_sinka gate vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_sinkb gate vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_sinkc gate vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* miller compensation
+xr_zero gate zero vssa sky130_fd_pr__res_high_po_0p35 l=30 ; about 2/gm of the second stage, zero in the left half plane
+xc_comp zero first sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; about 1.3 pF, crossover near 2 MHz
+
+* pass device and resistor
+xmn_pass_a drain gate top vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; low vdsat for ss_cold at 0.6 V
+xmn_pass_b drain gate top vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xr_a top r1 vssa sky130_fd_pr__res_high_po_0p35 l=17.5 ; 74 kOhm in four pieces
+xr_b r1 r2 vssa sky130_fd_pr__res_high_po_0p35 l=17.5
+xr_c r2 r3 vssa sky130_fd_pr__res_high_po_0p35 l=17.5
+xr_d r3 vssa vssa sky130_fd_pr__res_high_po_0p35 l=17.5
+
+* output mirror, 2:1
+xmp_da drain drain vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; near strong inversion for linearity, no narrower or the pass device loses headroom
+xmp_db drain drain vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmp_dc drain drain vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmp_dd drain drain vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmp_oa ictl drain vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmp_ob ictl drain vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* estimated wire
+cw_out1 out1 vssa 5f
+cw_out2 out2 vssa 5f
+cw_common common vssa 3f
+cw_mirror mirror vssa 3f
+cw_first first vssa 3f
+cw_gate gate vssa 5f
+cw_zero zero vssa 2f
+cw_top top vssa 5f
+cw_r1 r1 vssa 2f
+cw_r2 r2 vssa 2f
+cw_r3 r3 vssa 2f
+cw_drain drain vssa 5f
+.ends
