@@ -8,9 +8,10 @@ TARGET_HZ = 32e6
 TOLERANCE = 0.02
 TRIM_TEMP = 27.0
 TRIM_VIN = 0.35
-EN_RISE = 0.3e-6
-START = 0.6e-6
-STOP = 1.4e-6
+# the bias is settled before en; vc and the tails settle within 0.2 us after it
+EN_RISE = 10e-9
+START = 0.3e-6
+STOP = 0.7e-6
 
 
 class TrimError(RuntimeError):
@@ -25,7 +26,7 @@ class TrimError(RuntimeError):
 def ring_frequency(setting, code):
     """Frequency at fout for one trim code, one short transient."""
     text = circuit.deck(setting, TRIM_TEMP, code, [(0, TRIM_VIN)], EN_RISE, STOP,
-                        ["v(fbuf)"], step=0.1e-9)
+                        ["v(fbuf)"], step=0.5e-9)
     waves = circuit.simulate(setting, f"trim_{code:02d}", text)
     return measure.frequency(waves["time"], waves["v(fbuf)"], setting.vdd / 2, start=START)
 

@@ -1,16 +1,20 @@
 #!/usr/bin/env python3
-"""Write the trim DAC netlist, spice/aurvo_dac.spice."""
+"""Print the trim DAC netlist (make redirects it to spice/aurvo_dac.spice)."""
 
 import argparse
-from pathlib import Path
 
-# unit nfet: l=4 keeps the tails flat down to low pin voltages, and w=0.5 is the
-# smallest width that keeps the 200-odd gates on ictl settling well inside 1 us
-# at vin=0.1 V, where ictl is smallest
-UNIT_W = 0.5
+# unit nfet at minimum width, because the 200-odd gates on ictl set the tail
+# settling at vin=0.1 V, where ictl is smallest; l=4 keeps the tails flat
+# down to about 0.25 V on the pin
+UNIT_W = 0.42
 UNIT_L = 4
 BASE_UNITS = 28
 BITS = 5
+
+# 28 diode units put the schematic's trim codes at 27 C near 6 (ff), 12 (tt)
+# and 21 (ss) over 1.62 to 1.98 V, so the mismatch spread has about 20% spare
+# at each end of the 59/28 range
+DIODE_UNITS = 28
 
 # switches sit on the drain side and carry at most 16 units, so a short device
 # drops under 2 mV; l=0.5 keeps the off leakage out of the tail at ff_hot
@@ -74,11 +78,9 @@ def netlist(diode_units):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--diode", type=int, default=24, help="units in the ictl diode")
-    parser.add_argument("--out", type=Path,
-                        default=Path(__file__).resolve().parent.parent / "spice" / "aurvo_dac.spice")
+    parser.add_argument("--diode", type=int, default=DIODE_UNITS, help="units in the ictl diode")
     args = parser.parse_args()
-    args.out.write_text(netlist(args.diode))
+    print(netlist(args.diode), end="")
 
 
 if __name__ == "__main__":

@@ -34,8 +34,8 @@ xmn_keep2 keep_1 vbn keep_2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.12
 xmn_keep3 keep_2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * timing capacitors, set 32 MHz at 4 uA
-xc_p outp vssa sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-xc_n outn vssa sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc_p outp vssa sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
+xc_n outn vssa sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
 
 * estimated wire
 cw_common common vssa 2f

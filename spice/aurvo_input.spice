@@ -41,7 +41,7 @@ xmn_sinkc gate vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.2
 
 * miller compensation
 xr_zero gate zero vssa sky130_fd_pr__res_high_po_0p35 l=30 ; about 2/gm of the second stage, zero in the left half plane
-xc_comp zero first sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; about 1.3 pF, crossover near 2 MHz
+xc_comp zero first sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF, crossover near 3 MHz
 
 * pass device and resistor
 xmn_pass_a drain gate top vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; low vdsat for ss_cold at 0.6 V
