@@ -23,7 +23,7 @@ def trimmed(setting):
 def idd(setting):
     code = trimmed(setting)
     text = circuit.deck(setting, setting.temp, code, [(0, MID)], 0.3e-6, 1.5e-6,
-                        ["v(fbuf)", "i(vsupply)"], step=0.1e-9)
+                        ["v(fbuf)", "i(vsupply)"], step=0.5e-9)
     waves = circuit.simulate(setting, "idd", text)
     edges = measure.crossings(waves["time"], waves["v(fbuf)"], setting.vdd / 2, "rise")
     edges = edges[edges > 0.7e-6]
@@ -48,7 +48,7 @@ def transfer(setting):
         points += [(t0, TRANSFER_INPUTS[index - 1]), (t0 + 0.5e-9, TRANSFER_INPUTS[index])]
     stop = start + len(TRANSFER_INPUTS) * span
     text = circuit.deck(setting, setting.temp, code, points, 0.2e-6, stop,
-                        ["v(fbuf)", "v(xdut.outp)", "v(xdut.outn)"], step=0.1e-9)
+                        ["v(fbuf)", "v(xdut.outp)", "v(xdut.outn)"], step=1e-9)
     waves = circuit.simulate(setting, "transfer", text, timeout_s=1200)
     time = waves["time"]
     differential = waves["v(xdut.outp)"] - waves["v(xdut.outn)"]
@@ -71,7 +71,7 @@ def startup(setting):
     code = trimmed(setting)
     en_rise, stop = 0.5e-6, 2.5e-6
     text = circuit.deck(setting, setting.temp, code, [(0, vin)], en_rise, stop,
-                        ["v(fbuf)"], step=0.05e-9)
+                        ["v(fbuf)"], step=0.5e-9)
     waves = circuit.simulate(setting, "startup", text)
     try:
         delay = measure.start_time(waves["time"], waves["v(fbuf)"], setting.vdd / 2, en_rise)
