@@ -26,6 +26,7 @@ trim: setup spice/aurvo_dac.spice
 
 convert: setup spice/aurvo_dac.spice
 	signoff sim $(CONFIG) convert --corner tt
+	@grep -h "^code at" build/signoff/aurvo.sim.convert/spec/convert/tt/command.log
 
 test: setup spice/aurvo_dac.spice
 	$(VENV)/bin/pytest -q tests

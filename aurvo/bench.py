@@ -56,7 +56,12 @@ def transfer(setting):
     for index, vin in enumerate(TRANSFER_INPUTS):
         begin = start + index * span + settle
         end = begin + window
-        frequency = measure.frequency(time, waves["v(fbuf)"], setting.vdd / 2, begin, end)
+        try:
+            frequency = measure.frequency(time, waves["v(fbuf)"], setting.vdd / 2, begin, end)
+        except measure.MeasureError as exc:
+            # a stalled ring or converter is a measured zero, so the gain row fails on it
+            print(f"vin {vin:.3f} V: no oscillation at fout ({exc})", file=sys.stderr)
+            frequency = 0.0
         swing = measure.peak_to_peak(time, differential, begin, end)
         frequencies.append(frequency)
         swings.append(swing)

@@ -55,7 +55,7 @@ def convert(setting):
     extra = COUNTER_LINES.format(clock_start=CLOCK_START, half=CLOCK_PERIOD / 2 - 0.2e-9,
                                  period=CLOCK_PERIOD)
     text = circuit.deck(setting, setting.temp, code, points, EN_RISE, stop, ["v(fbuf)"],
-                        step=0.5e-9, extra=extra)
+                        step=1e-9, extra=extra)
     log = ngspice.run(text, folder, "bench", timeout_s=1500)
 
     codes = [(int(value), int(time)) for value, time in CODE_LINE.findall(log)]
