@@ -28,7 +28,7 @@ Model check at -40 C
 Weak preset
    An NMOS that pulled stage 1's outp low with the tails off also pulled outn low through the
    input pair and the common source, so the ring started from both sides low and slowly. The
-   preset is now part of each cell (see the next entry).
+   preset is now part of each cell (see the next two entries).
 
 Charge kick on the DAC line at en
    With the tail switches open the DAC legs fell into triode with their drains at 0 V. When en
@@ -45,12 +45,26 @@ Slow load bias after en
    conversion. A 1.25 pF decoupling capacitor made the recovery slower. vc is now made by four
    units of the load stack in parallel, and the frequency settles within 0.2 us.
 
+Start-up from the preset
+   With the whole DAC current steered into outp, the outn sides sat at the rail, above their
+   running level, and the first ring periods at 0.1 V were 148, 123 and 117 ns against 114.5 ns
+   settled. Holding vc with 50 pF changed nothing, so the bias was not the cause. The preset now
+   splits the current about 78/22 between the two sides, en_b is pulled up to outn so the tail
+   keeps its running voltage, and stage 1 is wired so that it is the only stage whose preset
+   disagrees with its input. The first period at tt is now 14% long and the second within 5%,
+   so the start-up row reads 255 ns. It is still open (see Open rows).
+
 Converter
 ---------
 
 Small ring swing
    At 10 uA a stage the converter could not follow the ring's swing of about 0.3 V. Its tail
    went from 2 to 3 uA and its gain PMOS to w=3, which gives a duty cycle of 0.47 to 0.54.
+
+No output at ff_hot
+   At ff_hot and 0.1 V the ring ran with its outputs at 1.8 to 1.9 V, and the converter's
+   regular PMOS mirror needed about 1 V of gate drive, so its input pair sat in triode and fout
+   stayed high. The mirror, the amplifier and the gain PMOS are lvt.
 
 Input stage
 -----------
@@ -107,3 +121,40 @@ Edges counted twice
 Unknown check in Icarus
    ``$isunknown`` of a concatenation of known vectors returned 1 in Icarus 13, which failed the
    reset case. The testbench checks each output on its own.
+
+Open rows
+---------
+
+Three rows are still missed at the typical corner. Each lists its recorded attempts, measured
+with the startup and transfer benches at tt on the schematic unless named otherwise.
+
+Start-up (at most 200 ns at 0.1 V)
+   1. An NMOS on stage 1's outp, with the tails switched off while en is low: 577 ns.
+   2. The DAC current steered into outp of every cell while en is low: 435 ns.
+   3. The current split about 78/22 between outp and outn, en_b pulled up to outn, and stage 1
+      the only stage whose preset disagrees with its input: 255 ns at tt, 572 ns at ss_cold,
+      190 ns at ff_hot (the full sign-off run). This is the netlist in the project.
+
+   Two more cells were tried in scratch runs and not kept. Cross-coupled lvt loads with a fixed
+   0.65 uA pull-up in place of the self-excited devices and the swing pair started in 103 ns
+   (153 ns at ss_cold, 65 ns at ff_hot), but the trim missed 2% at tt and ss at 1.98 V, and the
+   cell was no longer the swing-enhanced symmetric-load cell. The same cell with the swing pair
+   and the self-excited devices restored started in 113 ns at tt (code 16, before its capacitors were set), but its trim codes ran from 0
+   (ff, 1.98 V) to 28 (ss, 1.62 V), which leaves no room for mismatch, and at ss, 1.62 V the
+   frequency fell with code above 28 because the tail ran out of headroom. In the project's cell
+   the first period after en is 14% long at tt and 100% long at ss_cold, and the periods settle
+   over two to four cycles.
+
+Gain (at least 70 MHz/V) and swing (under 15%)
+   1. Diode load widths of 1, 1.4 and 3 um, ring alone over 1.2 to 7 uA a stage: the swing
+      varied by 21.6% at best (1.4 um, kept).
+   2. A swing pair five times stronger (lvt PMOS 1/0.35, NMOS 1/0.5) with smaller timing
+      capacitors: the swing grew to about 0.8 V differential, but its low level is held above
+      the common source, and the ring slowed to a third of its frequency at the same code.
+   3. The cross-coupled loads above: 71.7 MHz/V and 9.3% at tt, not kept for the reasons given.
+
+   The full sign-off run gives 59.4 MHz/V and 27.3% at tt. The load diode works in weak
+   inversion, so the swing grows with the logarithm of the tail current and with absolute
+   temperature. Frequency therefore rises less than current (104 MHz/V at 0.1 V, 59 MHz/V at
+   0.6 V), and the trimmed mid-scale code moves to 171 at -40 C and 120 at 85 C. A swing that
+   the loads hold fixed, by replica bias or common-mode control of the load, is the planned fix.

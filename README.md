@@ -21,11 +21,23 @@ block). The counter is the SystemVerilog module `aurvo_counter` (rtl/aurvo_count
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) with estimated wire loads, run
-by `signoff run signoff/aurvo.toml` or by `signoff sim` on the bench named. Rows not yet met
-are listed in signoff/pending with their figures.
+No block is drawn yet, so every figure below is from the schematic with estimated wire loads.
+All come from one `signoff run signoff/aurvo.toml` of this netlist. Rows not yet met stand in
+signoff/pending with their figures, and doc/design_notes.rst gives their causes and the attempts
+made on them.
 
-RESULTS_TABLE
+| row | limit | figure | corner | state |
+|---|---|---|---|---|
+| supply current | at most 60 uA (stretch 40 uA) | 35.4 uA | tt | met |
+| mid-scale after trim | 31.36 to 32.64 MHz | 31.72 to 32.27 MHz | nine process and supply points at 27 C | met |
+| the same, mismatch | 31.36 to 32.64 MHz | 31.62 to 32.38 MHz | 10 samples each at tt, ff at 1.62 V, ss at 1.98 V | met |
+| gain | at least 70 MHz/V | 59.4 MHz/V | tt (54.4 ss_cold, 49.2 ff_hot) | missed |
+| swing variation | under 15% | 27.3% | tt (44.6% ss_cold, 168% ff_hot) | missed |
+| start-up at 0.1 V | at most 200 ns | 255 ns | tt (572 ns ss_cold, 190 ns ff_hot) | missed |
+| V-to-I phase margin | at least 60° | 80.9° | tt (74.1° at least, ff_hot) | met |
+| code at 0.35 V | 122 to 134 | 128 | tt | met |
+| code span 0.1 to 0.6 V | at least 255 | 255 | tt and ss_cold (232 ff_hot) | missed at ff_hot |
+| linearity, model agreement, counter bench and flow | | not built yet | | pending |
 
 ## Set-up
 
