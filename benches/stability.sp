@@ -9,7 +9,7 @@ vdda vdda 0 {vdd}
 vssa vssa 0 0
 iref vdda iref 2u
 vsource source 0 {vin}
-rsource source vin 1k
+rsource source vin 10k
 
 * ring tails held at their running level, trim at mid-scale
 vtail_a tail_a 0 0.5

@@ -102,8 +102,8 @@ Off-centre range
    With 24 diode units the typical corner trimmed at code 8. Trims at 27 C put ff at code 1 and
    ss at code 14 over 1.62 to 1.98 V, a spread of 1.45 rather than the 1.92 of the estimate,
    because the ring runs on its tail current and hardly on its supply. With 28 diode units the
-   codes are about 5 (ff), 13 (tt) and 21 (ss), which leaves about 20% of range at each end for
-   mismatch.
+   codes are about 5 (ff), 14 (tt) and 21 (ss), which leaves about 20% of range at each end for
+   mismatch. Ten mismatch samples trim to codes 4 to 7 at ff, 1.62 V and 20 to 24 at ss, 1.98 V.
 
 Counter and conversion bench
 ----------------------------

@@ -11,7 +11,7 @@ UNIT_L = 4
 BASE_UNITS = 28
 BITS = 5
 
-# 28 diode units put the schematic's trim codes at 27 C near 6 (ff), 12 (tt)
+# 28 diode units put the schematic's trim codes at 27 C near 5 (ff), 14 (tt)
 # and 21 (ss) over 1.62 to 1.98 V, so the mismatch spread has about 20% spare
 # at each end of the 59/28 range
 DIODE_UNITS = 28
