@@ -49,10 +49,12 @@ Start-up from the preset
    With the whole DAC current steered into outp, the outn sides sat at the rail, above their
    running level, and the first ring periods at 0.1 V were 148, 123 and 117 ns against 114.5 ns
    settled. Holding vc with 50 pF changed nothing, so the bias was not the cause. The preset now
-   splits the current about 78/22 between the two sides, en_b is pulled up to outn so the tail
-   keeps its running voltage, and stage 1 is wired so that it is the only stage whose preset
-   disagrees with its input. The first period at tt is now 14% long and the second within 5%,
-   so the start-up row reads 255 ns. It is still open (see Open rows).
+   splits the current between the two sides, and stage 1 is wired so that it is the only stage
+   whose preset disagrees with its input. The split sets the first period: preset widths of 1.0,
+   1.15, 1.25, 1.35 and 1.53 um against 0.42 um gave first periods of -10%, -2%, +3%, +7% and
+   +14% at tt (with en_b pulled up to outn). With 1.2 um and en_b from vdda the first period at
+   tt is within 2%. At ss_cold it is still 64% long
+   (see Open rows).
 
 Converter
 ---------
@@ -125,25 +127,27 @@ Unknown check in Icarus
 Open rows
 ---------
 
-Three rows are still missed at the typical corner. Each lists its recorded attempts, measured
-with the startup and transfer benches at tt on the schematic unless named otherwise.
+Gain and swing are still missed at the typical corner, and start-up at ss_cold. Each lists its
+recorded attempts, measured with the startup and transfer benches on the schematic.
 
 Start-up (at most 200 ns at 0.1 V)
-   1. An NMOS on stage 1's outp, with the tails switched off while en is low: 577 ns.
-   2. The DAC current steered into outp of every cell while en is low: 435 ns.
-   3. The current split about 78/22 between outp and outn, en_b pulled up to outn, and stage 1
-      the only stage whose preset disagrees with its input: 255 ns at tt, 572 ns at ss_cold,
-      190 ns at ff_hot (the full sign-off run). This is the netlist in the project.
+   1. An NMOS on stage 1's outp, with the tails switched off while en is low: 577 ns at tt.
+   2. The DAC current steered into outp of every cell while en is low: 435 ns at tt.
+   3. The current split between outp and outn and stage 1 the only unbalanced stage, with the
+      split set for tt: 132 ns at tt, 100 ns at ff_hot, 546 ns at ss_cold (the full sign-off
+      run). This is the netlist in the project. Pulling en_b up to outn instead of vdda gave
+      123 ns at tt and 542 ns at ss_cold, so the supply of en_b is not what holds ss_cold back.
 
-   Two more cells were tried in scratch runs and not kept. Cross-coupled lvt loads with a fixed
-   0.65 uA pull-up in place of the self-excited devices and the swing pair started in 103 ns
-   (153 ns at ss_cold, 65 ns at ff_hot), but the trim missed 2% at tt and ss at 1.98 V, and the
-   cell was no longer the swing-enhanced symmetric-load cell. The same cell with the swing pair
-   and the self-excited devices restored started in 113 ns at tt (code 16, before its capacitors were set), but its trim codes ran from 0
-   (ff, 1.98 V) to 28 (ss, 1.62 V), which leaves no room for mismatch, and at ss, 1.62 V the
-   frequency fell with code above 28 because the tail ran out of headroom. In the project's cell
-   the first period after en is 14% long at tt and 100% long at ss_cold, and the periods settle
-   over two to four cycles.
+   At ss_cold the high sides of the preset sit about 0.18 V above their running level and the
+   first period is 64% long, and no single split serves both tt and ss_cold. Two more cells
+   were tried in scratch runs and not kept. Cross-coupled lvt loads with a fixed 0.65 uA
+   pull-up in place of the self-excited devices and the swing pair started in 103 ns (153 ns at
+   ss_cold, 65 ns at ff_hot), but the trim missed 2% at tt and ss at 1.98 V, and the cell was no
+   longer the swing-enhanced symmetric-load cell. The same cell with the swing pair and the
+   self-excited devices restored started in 113 ns at tt (code 16, before its capacitors were
+   set), but its trim codes ran from 0 (ff, 1.98 V) to 28 (ss, 1.62 V), which leaves no room
+   for mismatch, and at ss, 1.62 V the frequency fell with code above 28 because the tail ran
+   out of headroom.
 
 Gain (at least 70 MHz/V) and swing (under 15%)
    1. Diode load widths of 1, 1.4 and 3 um, ring alone over 1.2 to 7 uA a stage: the swing
@@ -153,8 +157,8 @@ Gain (at least 70 MHz/V) and swing (under 15%)
       the common source, and the ring slowed to a third of its frequency at the same code.
    3. The cross-coupled loads above: 71.7 MHz/V and 9.3% at tt, not kept for the reasons given.
 
-   The full sign-off run gives 59.4 MHz/V and 27.3% at tt. The load diode works in weak
+   The full sign-off run gives 58.3 MHz/V and 27.3% at tt. The load diode works in weak
    inversion, so the swing grows with the logarithm of the tail current and with absolute
    temperature. Frequency therefore rises less than current (104 MHz/V at 0.1 V, 59 MHz/V at
-   0.6 V), and the trimmed mid-scale code moves to 171 at -40 C and 120 at 85 C. A swing that
+   0.6 V), and the trimmed mid-scale code moves to 168 at -40 C and 120 at 85 C. A swing that
    the loads hold fixed, by replica bias or common-mode control of the load, is the planned fix.

@@ -25,14 +25,14 @@ the result of the latest ``signoff run signoff/aurvo.toml`` on the schematic, at
      - Regulated V-to-I. Matched lvt followers on vin and on the top of R, and an OTA that
        drives an NMOS pass device into R, so the top of R follows vin to within mismatch.
      - transfer and convert at ss_cold and ff_hot, stability
-     - Span 255 at tt and ss_cold, 232 at ff_hot. Gain 59.4 MHz/V, missed for the ring's reason (design notes, open rows). Phase margin 81° at tt, 74° at least.
+     - Span 255 at tt and ss_cold, 233 at ff_hot. Gain 58.3 MHz/V, missed for the ring's reason (design notes, open rows). Phase margin 81° at tt, 74° at least.
    * - R2
      - The transconductor's 1/gm was left out of the transfer. At ff_hot, 0.1 V, the trimmed
        local gain is 68.6 MHz/V.
      - major
      - Closed by R1, since the loop holds the top of R at vin whatever the pass device's gm.
      - transfer at ff_hot
-     - ff_hot gain 49.2 MHz/V, missed, from the ring's swing and not the transconductor. Loop offset under 0.65 mV (block run).
+     - ff_hot gain 52.0 MHz/V, missed, from the ring's swing and not the transconductor. Loop offset under 0.65 mV (block run).
    * - R3
      - At 0.1 V the DAC gate line charges from about 1.5 uA and takes 0.35 to 4 us before the
        ring can run.
@@ -40,7 +40,7 @@ the result of the latest ``signoff run signoff/aurvo.toml`` on the schematic, at
      - Bias, input stage and DAC line run while iref flows. en closes the tail switches and
        releases a preset of stage 1.
      - startup at 0.1 V, the preset fault (not built yet)
-     - ictl moves under 1 mV at en. Start-up 255 ns, missed (open rows).
+     - ictl moves under 1 mV at en. Start-up 132 ns at tt, 100 ns at ff_hot, 546 ns at ss_cold (missed, open rows).
    * - R4
      - A keep-alive tail of 14% is not scaled by trim and lowers the trimmed gain to 62 MHz/V.
      - major
@@ -67,7 +67,7 @@ the result of the latest ``signoff run signoff/aurvo.toml`` on the schematic, at
      - minor
      - Wider DAC ratio, and the trim reports a code that misses 2% as out of range.
      - midscale_after_trim, trim search tests
-     - Met at all nine points, 31.72 to 32.27 MHz. Trim search tests pass.
+     - Met at all nine points, 31.70 to 32.15 MHz. Trim search tests pass.
    * - R8
      - At 60 s a run the benches, trims and faults need about 449 CPU-minutes.
      - major
@@ -80,7 +80,7 @@ the result of the latest ``signoff run signoff/aurvo.toml`` on the schematic, at
      - minor
      - Local gain within ±8% over the unclamped range, counter timed for 110 MHz.
      - linearity (model, not built yet), transfer
-     - Local gain from 104 to 59 MHz/V over the span, missed. Linearity not measured yet.
+     - Local gain from 104 to 58 MHz/V over the span, missed. Linearity not measured yet.
    * - R10
      - A follower body tied to vdda bends the slope by only 3.5%, too little to move the
        model's INL.
@@ -96,4 +96,4 @@ the result of the latest ``signoff run signoff/aurvo.toml`` on the schematic, at
      - Trim unit of 1/28 of the base leg (ratio 2.11), centred on the measured spread. Own rows
        trim ten mismatch samples at ff, 1.62 V and at ss, 1.98 V.
      - midscale_after_trim_mismatch_fast_low_supply and _slow_high_supply
-     - Span 255 at tt and ss_cold, 232 at ff_hot. Gain 59.4 MHz/V, missed for the ring's reason (design notes, open rows). Phase margin 81° at tt, 74° at least.1
+     - Span 255 at tt and ss_cold, 233 at ff_hot. Gain 58.3 MHz/V, missed for the ring's reason (design notes, open rows). Phase margin 81° at tt, 74° at least.1

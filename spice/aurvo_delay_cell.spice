@@ -30,7 +30,7 @@ xmn_en outn inp common vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 nf=1 ad=0.122 a
 * stopped. The legs stay saturated, so ictl sees no kick at en, and both outputs sit
 * near their running levels, so the ring starts from a frozen state of its oscillation.
 xmn_sw common en tail vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_preset outp en_b tail vssa sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; with the device below, sets the first period at tt within 1%
+xmn_preset outp en_b tail vssa sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; with the device below, sets the first period at tt within 2%
 xmn_balance outn en_b tail vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp_enb en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmn_enb en_b en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

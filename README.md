@@ -29,14 +29,14 @@ made on them.
 | row | limit | figure | corner | state |
 |---|---|---|---|---|
 | supply current | at most 60 uA (stretch 40 uA) | 35.4 uA | tt | met |
-| mid-scale after trim | 31.36 to 32.64 MHz | 31.72 to 32.27 MHz | nine process and supply points at 27 C | met |
-| the same, mismatch | 31.36 to 32.64 MHz | 31.62 to 32.38 MHz | 10 samples each at tt, ff at 1.62 V, ss at 1.98 V | met |
-| gain | at least 70 MHz/V | 59.4 MHz/V | tt (54.4 ss_cold, 49.2 ff_hot) | missed |
-| swing variation | under 15% | 27.3% | tt (44.6% ss_cold, 168% ff_hot) | missed |
-| start-up at 0.1 V | at most 200 ns | 255 ns | tt (572 ns ss_cold, 190 ns ff_hot) | missed |
-| V-to-I phase margin | at least 60° | 80.9° | tt (74.1° at least, ff_hot) | met |
+| mid-scale after trim | 31.36 to 32.64 MHz | 31.70 to 32.15 MHz | nine process and supply points at 27 C | met |
+| the same, mismatch | 31.36 to 32.64 MHz | 31.62 to 32.41 MHz | 10 samples each at tt, ff at 1.62 V, ss at 1.98 V | met |
+| gain | at least 70 MHz/V | 58.3 MHz/V | tt (59.1 ss_cold, 52.0 ff_hot) | missed |
+| swing variation | under 15% | 27.3% | tt (46.6% ss_cold, 174% ff_hot) | missed |
+| start-up at 0.1 V | at most 200 ns | 132 ns | tt (100 ns ff_hot, 546 ns ss_cold) | missed at ss_cold |
+| V-to-I phase margin | at least 60° | 80.9° | tt (74.0° at least, ff_hot) | met |
 | code at 0.35 V | 122 to 134 | 128 | tt | met |
-| code span 0.1 to 0.6 V | at least 255 | 255 | tt and ss_cold (232 ff_hot) | missed at ff_hot |
+| code span 0.1 to 0.6 V | at least 255 | 255 | tt and ss_cold (233 ff_hot) | missed at ff_hot |
 | linearity, model agreement, counter bench and flow | | not built yet | | pending |
 
 ## Set-up
