@@ -64,6 +64,12 @@ virtual environment in build/ with pytest.
 | `make signoff` | the whole sign-off |
 | `make pending` | the open items |
 
+## Run time
+
+`.ci/run` took 455 s and 596 s of wall time in two runs from clean clones on 8 cores, almost all
+of it in `signoff run`. The longest bench is the conversion, about 6 minutes a corner on one
+thread, which is over its budget of 180 s. A trim step takes 5 to 6 s.
+
 ## Production trim
 
 The trim is a binary search on trim[4:0] at 27 C, with 0.35 V at the input and the supply and
