@@ -56,6 +56,59 @@ Start-up from the preset
    tt is within 2%. At ss_cold it is still 64% long
    (see Open rows).
 
+Swing loop (tried, not kept)
+----------------------------
+
+The load diode works in weak inversion, so the swing grows with the logarithm of the tail
+current and with absolute temperature, and the frequency rises less than the current. A loop
+was designed to hold the swing: every output had an lvt follower, six regular followers shared
+one node that followed the highest output, and a weak-inversion PMOS pair compared the lowest
+shifted output with that node. The loop settled when the gap between the highest and lowest
+outputs equalled the difference between the regular and lvt NMOS thresholds, about 0.135 V,
+and its output drove a diode that triode lvt loads in every cell mirrored. A full sign-off run
+of that netlist met swing at every corner (5.6% at tt, 4.2% ss_cold, 5.4% ff_hot) and start-up
+at every corner (106, 189 and 114 ns), raised the gain to 68.2 MHz/V at tt (74.7 ss_cold, 62.6
+ff_hot) and the span at ff_hot to 247, at 39.3 uA. It was not kept, because mismatch broke it:
+in one sample of ten the ring stopped at tt and ss, 1.98 V, and the same sample trimmed to
+34.1 MHz at code 0 at ff, 1.62 V, so both mismatch trim rows failed. The reference is the
+threshold difference of single 0.42/1 followers, whose mismatch is several percent of 0.135 V
+for every device, so larger followers are the first thing to try. The entries below were met
+while designing it.
+
+Latched at a large swing
+   Sensing the output common mode with a weak-inversion NMOS pair latched the ring into a very
+   large swing, because the pair follows the highest output and not the mean. The lowest and
+   highest outputs are sensed separately through followers.
+
+Replica on a tail tap
+   A replica cell fed by a tap on each tail took about 36% of the tail instead of 14%. The en
+   switch works deep in triode (17 mV across it), so the split did not follow the widths. The
+   replica was dropped.
+
+Loop oscillation at low current
+   With the load gates driven directly, the loop oscillated at low current, where the loads work
+   in weak inversion and the loop gain is about six times higher. The loads now mirror a diode,
+   which keeps the gain even from weak to strong inversion.
+
+Operating point at ff_hot
+   With the self-excited gates on a high vc, their drains floated and the operating point
+   failed at 85 C (gmin and source stepping both failed). The self-excited gates are on vssa.
+
+Second operating point
+   At ff_hot and low current the frozen ring sat with the loads off, held by the load diodes
+   and the swing-enhancing PMOS, a state the loop could not leave. The diode and the swing PMOS
+   are weaker, and a floor current of about 0.09 uA keeps the load gate on.
+
+First period after the loop
+   With a 23:1 preset split the first period came out 26% short, because the frozen state set
+   a load strength different from the running one. A 4:1 split and a faster loop bring it to
+   3.5% at tt.
+
+Follower sinks
+   Follower sinks copied from the load current latched the loop with the load gate at 0 V. The
+   sinks are fixed copies on vbn. Because the threshold difference depends on current density,
+   the shared follower sinks must scale with the per-output sinks.
+
 Converter
 ---------
 
@@ -137,6 +190,8 @@ Start-up (at most 200 ns at 0.1 V)
       split set for tt: 132 ns at tt, 100 ns at ff_hot, 546 ns at ss_cold (the full sign-off
       run). This is the netlist in the project. Pulling en_b up to outn instead of vdda gave
       123 ns at tt and 542 ns at ss_cold, so the supply of en_b is not what holds ss_cold back.
+   4. The swing loop (see Swing loop, tried and not kept): 106 ns at tt, 189 ns at ss_cold,
+      114 ns at ff_hot, but one mismatch sample in ten stopped the ring.
 
    At ss_cold the high sides of the preset sit about 0.18 V above their running level and the
    first period is 64% long, and no single split serves both tt and ss_cold. Two more cells
@@ -156,9 +211,11 @@ Gain (at least 70 MHz/V) and swing (under 15%)
       capacitors: the swing grew to about 0.8 V differential, but its low level is held above
       the common source, and the ring slowed to a third of its frequency at the same code.
    3. The cross-coupled loads above: 71.7 MHz/V and 9.3% at tt, not kept for the reasons given.
+   4. The swing loop (see Swing loop, tried and not kept): 68.2 MHz/V and 5.6% at tt, but one
+      mismatch sample in ten stopped the ring.
 
    The full sign-off run gives 58.3 MHz/V and 27.3% at tt. The load diode works in weak
    inversion, so the swing grows with the logarithm of the tail current and with absolute
    temperature. Frequency therefore rises less than current (104 MHz/V at 0.1 V, 59 MHz/V at
-   0.6 V), and the trimmed mid-scale code moves to 168 at -40 C and 120 at 85 C. A swing that
-   the loads hold fixed, by replica bias or common-mode control of the load, is the planned fix.
+   0.6 V), and the trimmed mid-scale code moves to 168 at -40 C and 120 at 85 C. The swing loop
+   with a reference that holds under mismatch is the planned fix.
