@@ -34,9 +34,9 @@ Charge kick on the DAC line at en
    With the tail switches open the DAC legs fell into triode with their drains at 0 V. When en
    closed the switches, the legs' channel charge moved ictl up by 23 mV at 0.1 V input, which is
    nearly twice the current in weak inversion, and the line took about 200 ns to recover. The
-   ring ran 30% fast for its first periods. Each cell now steers its DAC current into outp while
-   en is low. The legs stay saturated, ictl moves by under 1 mV, and the cell holds the low
-   level of its running swing, which presets the ring.
+   ring ran 30% fast for its first periods. Each cell now steers its DAC current into its outputs
+   while en is low. The legs stay saturated, ictl moves by under 1 mV, and the cell holds levels
+   near those of its running swing, which presets the ring.
 
 Slow load bias after en
    vc came from one stack of long PMOS diodes at 0.42 uA with a transconductance near 1 uS. The
@@ -53,8 +53,7 @@ Start-up from the preset
    whose preset disagrees with its input. The split sets the first period: preset widths of 1.0,
    1.15, 1.25, 1.35 and 1.53 um against 0.42 um gave first periods of -10%, -2%, +3%, +7% and
    +14% at tt (with en_b pulled up to outn). With 1.2 um and en_b from vdda the first period at
-   tt is within 2%. At ss_cold it is still 64% long
-   (see Open rows).
+   tt is within 2%. At ss_cold it is still 64% long (see Open rows).
 
 Swing loop (tried, not kept)
 ----------------------------
@@ -78,7 +77,7 @@ while designing it.
 Latched at a large swing
    Sensing the output common mode with a weak-inversion NMOS pair latched the ring into a very
    large swing, because the pair follows the highest output and not the mean. The lowest and
-   highest outputs are sensed separately through followers.
+   highest outputs were then sensed separately through followers.
 
 Replica on a tail tap
    A replica cell fed by a tap on each tail took about 36% of the tail instead of 14%. The en
@@ -87,26 +86,26 @@ Replica on a tail tap
 
 Loop oscillation at low current
    With the load gates driven directly, the loop oscillated at low current, where the loads work
-   in weak inversion and the loop gain is about six times higher. The loads now mirror a diode,
-   which keeps the gain even from weak to strong inversion.
+   in weak inversion and the loop gain is about six times higher. The loads were made to mirror a
+   diode, which kept the gain even from weak to strong inversion.
 
 Operating point at ff_hot
    With the self-excited gates on a high vc, their drains floated and the operating point
-   failed at 85 C (gmin and source stepping both failed). The self-excited gates are on vssa.
+   failed at 85 C (gmin and source stepping both failed). The self-excited gates were moved to vssa.
 
 Second operating point
    At ff_hot and low current the frozen ring sat with the loads off, held by the load diodes
    and the swing-enhancing PMOS, a state the loop could not leave. The diode and the swing PMOS
-   are weaker, and a floor current of about 0.09 uA keeps the load gate on.
+   were made weaker, and a floor current of about 0.09 uA kept the load gate on.
 
 First period after the loop
    With a 23:1 preset split the first period came out 26% short, because the frozen state set
-   a load strength different from the running one. A 4:1 split and a faster loop bring it to
+   a load strength different from the running one. A 4:1 split and a faster loop brought it to
    3.5% at tt.
 
 Follower sinks
    Follower sinks copied from the load current latched the loop with the load gate at 0 V. The
-   sinks are fixed copies on vbn. Because the threshold difference depends on current density,
+   sinks became fixed copies on vbn. Because the threshold difference depends on current density,
    the shared follower sinks must scale with the per-output sinks.
 
 Converter
