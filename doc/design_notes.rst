@@ -71,8 +71,11 @@ ff_hot) and the span at ff_hot to 247, at 39.3 uA. It was not kept, because mism
 in one sample of ten the ring stopped at tt and ss, 1.98 V, and the same sample trimmed to
 34.1 MHz at code 0 at ff, 1.62 V, so both mismatch trim rows failed. The reference is the
 threshold difference of single 0.42/1 followers, whose mismatch is several percent of 0.135 V
-for every device, so larger followers are the first thing to try. The entries below were met
-while designing it.
+for every device. Followers and sense devices of 1.68/2 with 4.8 um timing capacitors, tried in
+scratch runs on the same mismatch sample, trimmed at tt (code 13) and at ff, 1.62 V (code 6),
+but at ss, 1.98 V the ring dropped to 11.4 MHz from code 24 upward, a second mode that the
+loop must be made to leave before it can be used. The entries below were met while designing
+it.
 
 Latched at a large swing
    Sensing the output common mode with a weak-inversion NMOS pair latched the ring into a very
