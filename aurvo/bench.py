@@ -42,10 +42,7 @@ def transfer(setting):
     settle, window = 0.4e-6, 0.8e-6
     span = settle + window
     start = 0.3e-6
-    points = [(0, TRANSFER_INPUTS[0])]
-    for index in range(1, len(TRANSFER_INPUTS)):
-        t0 = start + index * span
-        points += [(t0, TRANSFER_INPUTS[index - 1]), (t0 + 0.5e-9, TRANSFER_INPUTS[index])]
+    points = circuit.steps(TRANSFER_INPUTS, start + span, span)
     stop = start + len(TRANSFER_INPUTS) * span
     text = circuit.deck(setting, setting.temp, code, points, 0.2e-6, stop,
                         ["v(fbuf)", "v(xdut.outp)", "v(xdut.outn)"], step=1e-9)

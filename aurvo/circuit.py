@@ -2,7 +2,7 @@
 
 import os
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from aurvo import ngspice
@@ -25,8 +25,6 @@ class Setting:
     folder: Path
     vdd: float
     temp: float
-    seed: str = ""
-    extra: dict = field(default_factory=dict)
 
     @classmethod
     def from_environment(cls):
@@ -40,8 +38,7 @@ class Setting:
                    netlist=Path(os.environ["SIGNOFF_NETLIST"]),
                    folder=Path(os.environ["SIGNOFF_DIR"]),
                    vdd=float(os.environ["SIGNOFF_VDD"]),
-                   temp=float(os.environ["SIGNOFF_TEMP"]),
-                   seed=os.environ.get("SIGNOFF_SEED", ""))
+                   temp=float(os.environ["SIGNOFF_TEMP"]))
 
 
 def header_at(setting, temp):
@@ -78,6 +75,15 @@ def trim_sources(code):
         level = "{vdd}" if code >> bit & 1 else "0"
         lines.append(f"vtrim{bit} trim{bit} 0 {level}")
     return "\n".join(lines)
+
+
+def steps(values, first_step, spacing):
+    """PWL points that hold each value and step to the next with a 0.5 ns edge."""
+    points = [(0, values[0])]
+    for index in range(1, len(values)):
+        t0 = first_step + (index - 1) * spacing
+        points += [(t0, values[index - 1]), (t0 + 0.5e-9, values[index])]
+    return points
 
 
 def pwl(points):

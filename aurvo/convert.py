@@ -47,10 +47,7 @@ def convert(setting):
     compile_counter(folder)
 
     # each input holds for one whole window, as the ring sees it
-    points = [(0, INPUTS[0])]
-    for index in range(1, len(INPUTS)):
-        t0 = FIRST_WINDOW - SAMPLE_LAG + index * WINDOW
-        points += [(t0, INPUTS[index - 1]), (t0 + 0.5e-9, INPUTS[index])]
+    points = circuit.steps(INPUTS, FIRST_WINDOW - SAMPLE_LAG + WINDOW, WINDOW)
     stop = FIRST_WINDOW + len(INPUTS) * WINDOW + 0.6 * CLOCK_PERIOD
     extra = COUNTER_LINES.format(clock_start=CLOCK_START, half=CLOCK_PERIOD / 2 - 0.2e-9,
                                  period=CLOCK_PERIOD)

@@ -179,6 +179,25 @@ Unknown check in Icarus
    ``$isunknown`` of a concatenation of known vectors returned 1 in Icarus 13, which failed the
    reset case. The testbench checks each output on its own.
 
+Benches
+-------
+
+Trim step run time
+   The first trim step took 36 s, against a budget of 10 s, because en rose at 0.3 us and the
+   transient ran to 1.4 us with a 0.1 ns maximum step. The bias is settled at the operating
+   point, so en now rises at 10 ns, the frequency is read from 0.3 to 0.7 us, and the maximum
+   step is 0.5 ns. A step takes 5 to 6 s, and the frequency moves by under 0.3% against the
+   0.1 ns step.
+
+Transfer run time
+   The 21-point transfer ran for over 20 minutes at a 0.1 ns maximum step. At 1 ns it takes
+   about 2 minutes, and the frequency differs by about 0.2% from a 0.2 ns run.
+
+Transfer bench stopped at ff_hot
+   When the converter gave no fout edges at ff_hot, the frequency measurement raised an error
+   and the gain and swing rows had no value. A window with no edges is now read as 0 Hz and
+   reported, so the gain row fails on a measured figure.
+
 Open rows
 ---------
 

@@ -205,3 +205,13 @@ def test_loop_gain_file_missing(tmp_path):
     from aurvo import stability
     with pytest.raises(FileNotFoundError):
         stability.read_loop_gain(tmp_path / "loopgain.txt")
+
+
+# input steps
+
+def test_steps_hold_and_step():
+    from aurvo import circuit
+    points = circuit.steps([0.1, 0.35, 0.6], 1e-6, 2e-6)
+    assert points[0] == (0, 0.1)
+    assert points[1:3] == [(1e-6, 0.1), (1e-6 + 0.5e-9, 0.35)]
+    assert points[3:] == [(3e-6, 0.35), (3e-6 + 0.5e-9, 0.6)]
