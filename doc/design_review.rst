@@ -73,7 +73,7 @@ the result of the latest ``signoff run signoff/aurvo.toml`` on the schematic, at
      - major
      - Per-run budgets (trim step 10 s, transfer as one stepped transient, convert 180 s).
      - CI wall time
-     - CI 455 to 596 s wall on 8 cores. Trim step 5 to 6 s. Conversion about 6 min a corner, over its 180 s budget.
+     - CI 440 to 596 s wall on 8 cores. Trim step 5 to 6 s. Conversion about 6 min a corner, over its 180 s budget.
    * - R9
      - INL is δ/6 of the range for a linear gain error, so ±12% gives 2.0% FS. The highest
        ring frequency is 102 MHz, not 100.

@@ -66,7 +66,7 @@ virtual environment in build/ with pytest.
 
 ## Run time
 
-`.ci/run` took 455 s and 596 s of wall time in two runs from clean clones on 8 cores, almost all
+`.ci/run` took 440 to 596 s of wall time in five runs from clean clones on 8 cores, almost all
 of it in `signoff run`. The longest bench is the conversion, about 6 minutes a corner on one
 thread, which is over its budget of 180 s. A trim step takes 5 to 6 s.
 
