@@ -14,6 +14,13 @@ DRIVER_CELLS = ("sky130_fd_sc_hd__clkbuf_1", "sky130_fd_sc_hd__buf_2")
 # fout wire to the counter's clock buffer, estimated
 FOUT_WIRE_F = 10e-15
 
+# The radio makes iref as its bandgap voltage across a res_high_po, so iref follows the
+# poly sheet. 602 um of the 0.35 um resistor gives 2 uA at typical.
+REFERENCE_LINES = """vbandgap bandgap 0 1.2
+xrbandgap bandgap bandgap_return 0 sky130_fd_pr__res_high_po_0p35 l=602
+vbandgap_return bandgap_return 0 0
+firef 0 iref vbandgap_return 1"""
+
 
 @dataclass
 class Setting:
@@ -108,7 +115,7 @@ def deck(setting, temp, code, vin_points, en_rise, stop, save, step=None, extra=
 * supplies and reference
 vsupply vdda 0 {{vdd}}
 vlogic vddd 0 {{vdd}}
-iiref 0 iref 2u
+{REFERENCE_LINES}
 
 * input through the rssi source impedance
 vinput vin_source 0 {pwl(vin_points)}

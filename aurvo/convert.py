@@ -14,7 +14,8 @@ FIRST_WINDOW = CLOCK_START + 5 * CLOCK_PERIOD
 WINDOW = 8 * CLOCK_PERIOD
 # the count reaches the window arithmetic two clk cycles after the ring made it
 SAMPLE_LAG = 2 * CLOCK_PERIOD
-INPUTS = (0.35, 0.6, 0.1)
+# the last window sits above the span, where a strong signal must read full scale
+INPUTS = (0.35, 0.6, 0.1, 1.0)
 CODE_LINE = re.compile(r"^code (\d+) at (\d+) ns$", re.M)
 
 COUNTER_LINES = """
@@ -60,8 +61,8 @@ def convert(setting):
         raise ngspice.SimulationError(f"{len(codes)} codes from the counter, {len(INPUTS)} expected")
     for vin, (value, time) in zip(INPUTS, codes):
         print(f"code at {vin:.2f} V: {value} (valid at {time} ns)", file=sys.stderr)
-    mid, top, bottom = (value for value, _ in codes)
-    return {"code_mid": mid, "code_span": top - bottom}
+    mid, top, bottom, over = (value for value, _ in codes)
+    return {"code_mid": mid, "code_span": top - bottom, "code_over_range": over}
 
 
 def main():

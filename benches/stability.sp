@@ -1,13 +1,16 @@
 AURVO input stage, loop gain of the V-to-I loop
 
-xbias vdda vssa iref vbp vbn vc aurvo_bias
-xinput vdda vssa vin vbp vbn ictl aurvo_input
-xdac vssa ictl vdda vssa vssa vssa vssa tail_a tail_b tail_c aurvo_dac
+xbias vdda vssa iref vbp aurvo_bias
+xinput vdda vssa vin vbp iref ictl aurvo_input
+xdac vssa ictl vdda vssa vssa vssa vssa tail_a tail_b tail_c tail_r aurvo_dac
 
 * supplies and stimuli
 vdda vdda 0 {vdd}
 vssa vssa 0 0
-iref vdda iref 2u
+vbandgap bandgap 0 1.2
+xrbandgap bandgap bandgap_return 0 sky130_fd_pr__res_high_po_0p35 l=602
+vbandgap_return bandgap_return 0 0
+firef 0 iref vbandgap_return 1
 vsource source 0 {vin}
 rsource source vin 10k
 
@@ -15,6 +18,7 @@ rsource source vin 10k
 vtail_a tail_a 0 0.5
 vtail_b tail_b 0 0.5
 vtail_c tail_c 0 0.5
+vtail_r tail_r 0 0.5
 
 * injection at the pass device gate
 * the loop is opened by Blackman's impedance relation, because the gate cannot be

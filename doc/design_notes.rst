@@ -5,6 +5,84 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 schematic at the typical corner unless a corner is named. The runs were short scratch benches
 of one block or of the whole macro.
 
+Swing loop
+----------
+
+The figures in this section come from scratch runs of the ring subcircuit alone, on the
+schematic, with ideal tail currents and an ideal 2 uA into vbn, unless a run is named. The
+ideal iref does not follow the poly sheet, so vsw reads 0.225 V at tt, 0.247 V at ss_cold and
+0.202 V at ff_hot there, against about 0.2 V at every corner with the bench's bandgap model.
+
+Replica load
+   An lvt PMOS alone (w=0.84, l=1, held at a 0.2 V drop) left triode at low current. A DC sweep
+   of the load at the drop gave an incremental resistance of 3.6 times vsw/I at 0.8 uA and 1.21
+   times at 10 uA at ss_cold (vc from 0.81 to 0.14 V), and 2.2 to 1.12 times at ff_hot. In the
+   ring this load made the swing grow with the tail, by 33% from 1.3 to 8 uA at ss_cold, because
+   the last part of each transition settled more slowly at low current. A res_high_po of about
+   200 kOhm (l=190) now sits in parallel with each load. The final load's sweep gives 1.36 to
+   1.17 times vsw/I from 1.5 to 10 uA at ss_cold (vc 0.84 to 0.08 V), 1.27 to 1.13 at tt and
+   1.19 to 1.10 at ff_hot. Below about 1 uA (0.98 uA ss_cold, 1.16 uA ff_hot) the resistor
+   alone drops more than vsw, and the loop loses its hold. The lowest cell current in operation
+   is about 1.4 uA (0.1 V input, lowest trim code), so the loop keeps control over the span.
+
+Partial switching
+   With the swing-enhancing pair driven from the stage input, as in the first netlist, the ring
+   ran as a near-linear oscillator whose amplitude followed its excess gain. The differential
+   swing was 0.1 to 0.3 V against 2 vsw, and it varied by 25 to 53% across the tail range. The
+   swing-enhancing NMOS of each side is now driven from the other output and shares the tail,
+   so it adds positive feedback that scales with the tail current and every transition
+   completes. Its width sets the balance. At 3/11 of the tail the swing still varied by 28% at
+   tt, at 6/14 the ring held its state at ff_hot with vsw near 0.13 V, and 4/12 is kept. The
+   input pair must stay at twice the width of that NMOS, which leaves about 19 mV of threshold
+   mismatch at -40 C before a stage could hold against its input.
+
+Swing at ff_hot
+   With vsw near 0.135 V the cell's gain, vsw/(2 n kT/q), fell to about 1.7 at 85 C, and the
+   ring at ff_hot ran at a swing of 0.05 V with beating between two modes. vsw was raised to
+   0.2 V (eleven 17.5 um pieces of res_high_po at 1 uA), where the ring runs at a swing of 0.28
+   to 0.3 V at ff_hot.
+
+Compression at the top of the span
+   The ring's frequency per tail current falls by about 9% from 1.1 to 8 uA, and the input stage
+   and the DAC compress the tail by another 4% (a DC sweep of input stage and DAC: slope ratio
+   0.954 to 0.963 from 0.1 to 0.6 V). Wider or shorter input pairs, a weaker self-excited gate
+   and a smaller load PMOS did not change the ring's share. The first run of the transfer bench
+   gave 71.2, 72.0 and 70.7 MHz/V at tt, ss_cold and ff_hot. Each tail now receives 0.45 uA from
+   vdda through a PMOS on vbp ahead of its cell, which makes the frequency that the tail does not
+   scale slightly negative. The transfer bench then gave 80.8, 82.2 and 82.5 MHz/V with the
+   ring and DAC extracted. A first attempt used an NMOS on vbn from the tail node to vssa,
+   which adds to the cell current instead of taking from it, and lowered the gain to 66 MHz/V
+   at tt.
+
+Frequency not scaled by the tail
+   A fit of f = a I + b over tails of 3 to 8 uA gives b/32 MHz, which counts as kappa, of
+   2.7% at tt, 3.5% at ss_cold and 1.5% at ff_hot, with the tail offsets included. Removing
+   the swing-enhancing PMOS raises the frequency at 3 uA by 7% at tt and moves kappa to 3.9%.
+   Removing the self-excited devices raises it by 10% and moves kappa to 4.0%. Both therefore
+   act mostly as capacitance on the outputs, and the current that they draw from vdda at a gate
+   drive of vsw is too small to show in kappa.
+
+Loop speed
+   With 1 uA in the swing amplifier and 1.8 pF on vc, vc moved at about 0.5 V/us, took 2.5 us
+   to settle from either rail and lagged each input step of the transfer bench, so the swing
+   rose by up to 20% for 0.6 us after a step (0.405 against 0.335 V at ff_hot). With 0.3 pF the
+   phase margin fell to 50 degrees at tt, 0.1 V. The amplifier now runs at 2 uA with an
+   18 x 18 um MIM (0.65 pF with the wiring), which gives a unity-gain frequency of 2 to 4 MHz and
+   68 to 84 degrees of margin.
+
+Enable coupled into vc
+   In the first drawn ring, the en track ran beside the vc track along the whole row. 14 fF
+   between them kicked vc by 28 mV at enable. en and en_b now run at the far side of the PMOS
+   channel, and the largest coupling to vc is 4.5 fF from vbp.
+
+Ring slow after extraction
+   Each ring net of the drawn ring carries 30 to 55 fF of wiring, against 3 to 5 fF in the
+   schematic's estimates, and the extracted ring ran about 40% slower at the same tail (19.5
+   against 31.9 MHz at 4 uA at tt). The 2.5 um timing MIMs were removed, so the drawn wiring and
+   the devices are the timing capacitance, and the DAC diode went from 28 to 18 units, which
+   raises every tail by 1.56. The trim codes are now 9 to 10 (ff), 14 to 15 (tt) and 18 to 20
+   (ss) over 1.62 to 1.98 V, and the mismatch samples trim to 9 to 23.
+
 Delay cell and ring
 -------------------
 
@@ -55,8 +133,8 @@ Start-up from the preset
    +14% at tt (with en_b pulled up to outn). With 1.2 um and en_b from vdda the first period at
    tt is within 2%. At ss_cold it is still 64% long (see Open rows).
 
-Swing loop (tried, not kept)
-----------------------------
+First swing loop (tried, not kept)
+----------------------------------
 
 The load diode works in weak inversion, so the swing grows with the logarithm of the tail
 current and with absolute temperature, and the frequency rises less than the current. A loop
@@ -111,6 +189,33 @@ Follower sinks
    sinks became fixed copies on vbn. Because the threshold difference depends on current density,
    the shared follower sinks must scale with the per-output sinks.
 
+Drawn blocks
+------------
+
+DAC latch-up distance
+   The first DAC layout had 228 Magic full-rule markers (LU.2, N-diff more than 15 um from a
+   P-tap), because the tap ring was the only tap and the bus field kept the lower rows too far
+   from it. Every row's vssa rail is now drawn over a substrate tap strip, which keeps vssa as
+   the one ground.
+
+Planted DAC fault
+   A narrowed unit inside a 28-unit leg shifts the merged width by 0.5%, inside LVS's 1%
+   tolerance, and would not be caught. The planted fault narrows the single-unit bit-0 leg of
+   group a instead, a 14% error.
+
+DAC ratio below 59/28
+   The dac_ratio bench reads 2.05 to 2.10 at code 31 against 2.107, and 0.975 to 0.995 at code
+   0, with the tails held at 0.5 V. The diode sits near 0.6 V, so the output conductance of the
+   l=4 units leaves the tails 1 to 2.5% low. The trim absorbs it.
+
+Keep-alive stack shorts
+   The l=6 keep-alive devices are drawn upright. A wrong rotation step put their metal1 links
+   against a gate contact, which LVS found. The rotation was corrected.
+
+Via enclosure
+   Via pads centred half-way between grid points rounded unevenly on their two edges and broke
+   the enclosure rules. Pad centres are snapped to the 5 nm grid first.
+
 Converter
 ---------
 
@@ -122,6 +227,42 @@ No output at ff_hot
    At ff_hot and 0.1 V the ring ran with its outputs at 1.8 to 1.9 V, and the converter's
    regular PMOS mirror needed about 1 V of gate drive, so its input pair sat in triode and fout
    stayed high. The mirror, the amplifier and the gain PMOS are lvt.
+
+Duty cycle at high frequency
+   The converter of the first netlist pulled its second stage down with a fixed 2 uA mirror
+   against a strong lvt pull-up, so the falling edge was slew-limited. Its duty cycle rose with
+   frequency (72% at 55 MHz), and fout stopped at about 98 MHz at tt and from 85 MHz at ff_hot.
+   The pair's two sides are now mirrored onto one node, one mirror pulling up and a second
+   mirror through an NMOS mirror pulling down, so the node is driven by equal currents both
+   ways.
+
+Mirror length
+   At l=0.35 drain-induced gain made the turn mirror deliver 1.4 times its diode's current, and
+   at l=1 the mirrors were too slow and the duty cycle drifted with frequency. At l=0.5 the
+   pull-down is about 13% strong, which offsets the extra mirror's delay at 110 MHz at the cost
+   of 4 to 12 mV of input offset.
+
+Turn branch at half current
+   Running the pull-down branch at half the tail current slowed its node, the duty cycle rose to
+   78% at 98 MHz and fout stopped at ff_hot. The branch runs at the full tail current.
+
+Converter mismatch
+   With a 1.5 uA tail the converter's node no longer reached the rails at 110 MHz, so a 10 mV
+   threshold shift in one mirror device moved the duty cycle by 4 to 10%. With ideal sine inputs
+   the spread was 13% at one sigma, and one sample's fout stopped. A 3 uA tail brings this to
+   4.7%. Ten mismatch samples then read 41.1 to 57.2% at tt, 42.4 to 58.6% at ss_cold and 39.7
+   to 56.4% at ff_hot, with one sample under 40% near 110 MHz. The converter draws about 7.6 uA
+   at mid-scale at tt, over the architecture's 5 uA budget. No row covers the converter's
+   mismatch, and a duty-cycle correction loop is the likely fix if one is added.
+
+Duty bench windows
+   With the ring extracted the tails run slower, and the first windows of the duty bench held
+   fewer than five periods, so its measures failed. The windows were lengthened. The bench steps
+   the tail in separate transients, because the swing loop takes several hundred ns to follow a
+   step within one. The drawn ring reaches at most 76 MHz at tt, 62 MHz at ss_cold and 86 MHz
+   at ff_hot, where a higher tail slows it again because vc reaches its floor, so the bench
+   never reaches 110 MHz with the ring. Scratch runs with ideal sine inputs gave 47.8 to 53.2%
+   at 5 and 110 MHz at tt, ss_cold, ff_hot, ss at 1.62 V and 85 C, and ff at 1.98 V and -40 C.
 
 Input stage
 -----------
@@ -163,7 +304,7 @@ Off-centre range
    mismatch. Ten mismatch samples trim to codes 4 to 7 at ff, 1.62 V and 20 to 24 at ss, 1.98 V.
 
 Counter and conversion bench
-----------------------------
+----------------------------------
 
 Reset never seen
    The first co-simulation read unknown codes. rst_n was low from time zero, so the logic

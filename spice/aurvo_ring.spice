@@ -1,4 +1,7 @@
-.subckt aurvo_ring vdda vssa en vbn vc tail_a tail_b tail_c outp outn
+.subckt aurvo_ring vdda vssa en vbp vbn tail_a tail_b tail_c tail_r outp outn
+
+* swing loop
+xreplica vdda vssa vbp vbn tail_r vc aurvo_replica
 
 * stages, one crossed connection
 * stage 1 is wired with both pairs swapped, so its preset holds outn low and is the only one
@@ -8,11 +11,11 @@ xstage1 vdda vssa en vbn vc third_n third_p outn outp tail_a aurvo_delay_cell
 xstage2 vdda vssa en vbn vc outn outp second_p second_n tail_b aurvo_delay_cell
 xstage3 vdda vssa en vbn vc second_p second_n third_p third_n tail_c aurvo_delay_cell
 
-* estimated wire
-cw_second_p second_p vssa 3f
-cw_second_n second_n vssa 3f
-cw_third_p third_p vssa 3f
-cw_third_n third_n vssa 3f
-cw_outp outp vssa 5f
-cw_outn outn vssa 5f
+* tail offsets
+* Each tail gets 0.45 uA from vdda ahead of its cell, about five times the keep-alive
+* tail, so the frequency that the tail does not scale is slightly negative. It offsets the
+* compression of the ring and the input stage at the top of the span.
+xmp_offset_a tail_a vbp vdda vdda sky130_fd_pr__pfet_01v8 w=3.6 l=4 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xmp_offset_b tail_b vbp vdda vdda sky130_fd_pr__pfet_01v8 w=3.6 l=4 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xmp_offset_c tail_c vbp vdda vdda sky130_fd_pr__pfet_01v8 w=3.6 l=4 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 .ends
