@@ -80,8 +80,25 @@ Ring slow after extraction
    schematic's estimates, and the extracted ring ran about 40% slower at the same tail (19.5
    against 31.9 MHz at 4 uA at tt). The 2.5 um timing MIMs were removed, so the drawn wiring and
    the devices are the timing capacitance, and the DAC diode went from 28 to 18 units, which
-   raises every tail by 1.56. The trim codes are now 9 to 10 (ff), 14 to 15 (tt) and 18 to 20
-   (ss) over 1.62 to 1.98 V, and the mismatch samples trim to 9 to 23.
+   raises every tail by 1.56. With the preset of the next entry the trim codes are 11 to 13
+   (ff), 16 to 18 (tt) and 21 to 23 (ss) over 1.62 to 1.98 V, and the mismatch samples trim to
+   11 to 25 (the full sign-off run). With the larger tails, the 2 uA swing amplifier, the tail
+   offsets and the new converter the macro draws 54.7 uA at tt (idd bench, the same run), under
+   the 60 uA limit and over the 40 uA stretch.
+
+Start-up from a switched tail
+   With each cell's tail switched off while en was low, the ring started in 253 to 259 ns at
+   the three corners. The first period after enable was 9 to 16% short, the next ones about 4%
+   long, and they settled over about 0.5 us. While the tail was off only the keep-alive tail
+   flowed through the pair, so the pair's source node sat about 80 mV above its running level,
+   and the charge that it released at enable sped up the first transitions. The tail switch
+   is gone, and the preset pair now takes most of the tail from that same node while en is
+   low, which holds the node at its running level and the ring still. The preset's split sets
+   the first period. At l=0.5, 24 against 8, 14 and 18 um gave +14%, +5% and -1% (a 24 um device
+   broke the latch-up rule LU.2 in the drawn cell). At l=0.25, 12 against 9, 7 and 6 um gave
+   -12%, -4% and -2% at tt, and 12 against 6 um is kept. The full sign-off run gives 127, 129 and
+   135 ns at tt, ss_cold and ff_hot, and 120 to 140 ns over ten mismatch samples at tt. The
+   attempts that came before are listed under Start-up in the history below.
 
 Delay cell and ring
 -------------------
@@ -302,6 +319,7 @@ Off-centre range
    because the ring runs on its tail current and hardly on its supply. With 28 diode units the
    codes are about 5 (ff), 14 (tt) and 21 (ss), which leaves about 20% of range at each end for
    mismatch. Ten mismatch samples trim to codes 4 to 7 at ff, 1.62 V and 20 to 24 at ss, 1.98 V.
+   With the drawn ring the diode has 18 units (see Ring slow after extraction).
 
 Counter and conversion bench
 ----------------------------------
@@ -339,21 +357,80 @@ Transfer bench stopped at ff_hot
    and the gain and swing rows had no value. A window with no edges is now read as 0 Hz and
    reported, so the gain row fails on a measured figure.
 
-Open rows
+Crossings
 ---------
 
-Gain and swing are still missed at the typical corner, and start-up at ss_cold. Each lists its
-recorded attempts, measured with the startup and transfer benches on the schematic.
+``make crossings`` ran each block's shortest bench once, outside CI, at the corners of
+crossings/crossings.limits.toml: slow_cold (ss, 1.62 V, -40 C, passives high),
+fast_hot_low_supply (ff, 1.62 V, 85 C, passives low), slow_hot (ss, 1.62 V, 85 C, passives
+high), sf and fs (1.8 V, 27 C), slow_passives_low (ss devices with res and cap low) and
+fast_passives_high (ff devices with res and cap high), both at 1.8 V and 27 C. The ring and the
+DAC were extracted, and the netlist was the one of the full sign-off run. Every block kept
+working and every row was met. A run of the same benches before the start-up fix had missed
+start-up at every crossing (223 to 358 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V-to-I margin (0.1 / 0.6 V)
+     - Swing loop margin (0.1 / 0.6 V)
+     - Start-up at 0.1 V
+     - DAC ratio at code 31
+   * - slow_cold
+     - 86.0 / 86.6°
+     - 79.0 / 78.1°
+     - 129 ns
+     - 3.197
+   * - fast_hot_low_supply
+     - 79.6 / 76.4°
+     - 75.6 / 87.2°
+     - 132 ns
+     - 3.254
+   * - slow_hot
+     - 81.7 / 80.1°
+     - 75.2 / 93.1°
+     - 121 ns
+     - 3.237
+   * - sf
+     - 83.2 / 82.8°
+     - 69.8 / 84.5°
+     - 128 ns
+     - 3.246
+   * - fs
+     - 81.0 / 78.8°
+     - 73.9 / 80.8°
+     - 125 ns
+     - 3.220
+   * - slow_passives_low
+     - 78.1 / 76.4°
+     - 69.2 / 122.6°
+     - 126 ns
+     - 3.222
+   * - fast_passives_high
+     - 84.7 / 85.1°
+     - 73.6 / 80.0°
+     - 119 ns
+     - 3.242
+
+Every start-up run trimmed first, and every trim found a code within 2% of 32 MHz.
+
+Earlier open rows
+-----------------
+
+Start-up, gain and swing were missed by earlier netlists and are met now. Their recorded
+attempts are kept here. The start-up figures from attempt 5 on are from the startup bench with
+the ring and the DAC extracted.
 
 Start-up (at most 200 ns at 0.1 V)
    1. An NMOS on stage 1's outp, with the tails switched off while en is low: 577 ns at tt.
    2. The DAC current steered into outp of every cell while en is low: 435 ns at tt.
    3. The current split between outp and outn and stage 1 the only unbalanced stage, with the
       split set for tt: 132 ns at tt, 100 ns at ff_hot, 546 ns at ss_cold (the full sign-off
-      run). This is the netlist in the project. Pulling en_b up to outn instead of vdda gave
+      run of the first netlist). Pulling en_b up to outn instead of vdda gave
       123 ns at tt and 542 ns at ss_cold, so the supply of en_b is not what holds ss_cold back.
-   4. The swing loop (see Swing loop, tried and not kept): 106 ns at tt, 189 ns at ss_cold,
-      114 ns at ff_hot, but one mismatch sample in ten stopped the ring.
+   4. The first swing loop (see First swing loop, tried and not kept): 106 ns at tt, 189 ns at
+      ss_cold, 114 ns at ff_hot, but one mismatch sample in ten stopped the ring.
 
    At ss_cold the high sides of the preset sit about 0.18 V above their running level and the
    first period is 64% long, and no single split serves both tt and ss_cold. Two more cells
@@ -366,18 +443,48 @@ Start-up (at most 200 ns at 0.1 V)
    for mismatch, and at ss, 1.62 V the frequency fell with code above 28 because the tail ran
    out of headroom.
 
+   With the swing loop and the tail still switched by en, the ring started in 253 to 259 ns at
+   the three corners (a full sign-off run) and in 128 to 359 ns over ten mismatch samples at tt. At 0.1 V the settled
+   period is about 123 ns, so the first period after enable must already be good. It was 9 to
+   16% short, and the next periods were about 4% long and settled over about 0.5 us. Each
+   stage's delay started near 14 ns and grew to 21 ns over the first five transitions. The
+   preset held the outputs at about half of their running swing, and vc rose by 25 mV within
+   150 ns of enable and settled back over 0.5 us. These attempts were made at tt (and ss_cold
+   where named), each a full startup run with the drawn ring:
+
+   5. Preset widths of 0.8, 1.5, 2.5 and 4 um against the 0.42 um balance device: first
+      periods of 104, 112, 115 and 113 ns against about 123 ns settled, 248 to 265 ns.
+   6. The balance device weakened to l=1.5 and l=4 with a 4 um preset, so that the preset
+      holds nearly the whole swing: 111 and 113 ns first periods at tt, 95 and 97 ns at
+      ss_cold, 252 to 264 ns.
+   7. Preset and balance devices at l=1 and l=2, which lowers the tail node in the preset state
+      toward its running level: 113 ns first period, 261 ns.
+   8. The tail offsets removed: the same pattern at a shorter period (94 ns first against
+      104 ns settled), 218 ns.
+   9. 0.45 pF MIMs decoupling vbn and vbp, and the self-excited gates made fast (l=0.5): no
+      change, 258 and 263 ns. Moving en away from vc in the layout (see Enable coupled into vc)
+      did not change it either.
+
+   The pair's source node of each stage sat about 80 mV above its running level while en was
+   low, because only the keep-alive tail flowed through the pair, and the tail node about 30 mV
+   above. Holding that node at its running level with the preset, and no longer switching the
+   tail, fixed it (see Start-up from a switched tail).
+
 Gain (at least 70 MHz/V) and swing (under 15%)
+   Both are met with the present swing loop (see Swing loop). The attempts recorded for the
+   first netlist were:
+
    1. Diode load widths of 1, 1.4 and 3 um, ring alone over 1.2 to 7 uA a stage: the swing
       varied by 21.6% at best (1.4 um, kept).
    2. A swing pair five times stronger (lvt PMOS 1/0.35, NMOS 1/0.5) with smaller timing
       capacitors: the swing grew to about 0.8 V differential, but its low level is held above
       the common source, and the ring slowed to a third of its frequency at the same code.
    3. The cross-coupled loads above: 71.7 MHz/V and 9.3% at tt, not kept for the reasons given.
-   4. The swing loop (see Swing loop, tried and not kept): 68.2 MHz/V and 5.6% at tt, but one
-      mismatch sample in ten stopped the ring.
+   4. The first swing loop (see First swing loop, tried and not kept): 68.2 MHz/V and 5.6% at
+      tt, but one mismatch sample in ten stopped the ring.
 
-   The full sign-off run gives 58.3 MHz/V and 27.3% at tt. The load diode works in weak
+   The first netlist's full sign-off run gave 58.3 MHz/V and 27.3% at tt. The load diode works in weak
    inversion, so the swing grows with the logarithm of the tail current and with absolute
    temperature. Frequency therefore rises less than current (104 MHz/V at 0.1 V, 59 MHz/V at
-   0.6 V), and the trimmed mid-scale code moves to 168 at -40 C and 120 at 85 C. The swing loop
-   with a reference that holds under mismatch is the planned fix.
+   0.6 V), and the trimmed mid-scale code moved to 168 at -40 C and 120 at 85 C. The present
+   swing loop, whose reference holds under mismatch, fixed both.

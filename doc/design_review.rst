@@ -28,22 +28,22 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - Regulated V-to-I. Matched lvt followers on vin and on the top of R, and an OTA that
        drives an NMOS pass device into R, so the top of R follows vin to within mismatch.
      - transfer and convert at ss_cold and ff_hot, stability
-     - Span 255 at every corner. Gain 78.6 MHz/V at least (ss_cold). Phase margin 76° at least (ff_hot, 0.6 V).
+     - Span 255 at every corner. Gain 78.2 MHz/V at least (ss_cold). Phase margin 76° at least (ff_hot, 0.6 V).
    * - R2
      - The transconductor's 1/gm was left out of the transfer. At ff_hot, 0.1 V, the trimmed
        local gain is 68.6 MHz/V.
      - major
      - Closed by R1, since the loop holds the top of R at vin whatever the pass device's gm.
      - transfer at ff_hot
-     - ff_hot gain 82.0 MHz/V. Loop offset under 0.65 mV (block run of the first netlist).
+     - ff_hot gain 79.8 MHz/V. Loop offset under 0.65 mV (block run of the first netlist).
    * - R3
      - At 0.1 V the DAC gate line charges from about 1.5 uA and takes 0.35 to 4 us before the
        ring can run.
      - blocker
-     - Bias, input stage and DAC line run while iref flows. en closes the tail switches and
-       releases a preset of stage 1.
-     - startup at 0.1 V, the preset fault (not planted while startup is missed)
-     - ictl moves under 1 mV at en. Start-up 259 ns at tt and ss_cold, 253 ns at ff_hot, missed because the first period is 9 to 16% short (design notes, open rows).
+     - Bias, input stage and DAC line run while iref flows. en releases a preset that holds
+       the ring with stage 1 against its input, and the tails are never switched.
+     - startup at 0.1 V, the planted fault ring_no_preset
+     - The tails are never switched. Start-up 127 ns at tt, 129 ns at ss_cold, 135 ns at ff_hot. The planted fault, the preset pair left out of the delay cell, fails start-up at two corners (252 ns at tt).
    * - R4
      - A keep-alive tail of 14% is not scaled by trim and lowers the trimmed gain to 62 MHz/V.
      - major
@@ -70,7 +70,7 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - minor
      - Wider DAC ratio, and the trim reports a code that misses 2% as out of range.
      - midscale_after_trim, trim search tests
-     - Met at all nine points, 31.64 to 32.24 MHz, codes 9 to 20. Trim search tests pass.
+     - Met at all nine points, 31.68 to 32.18 MHz, codes 11 to 23. Trim search tests pass.
    * - R8
      - At 60 s a run the benches, trims and faults need about 449 CPU-minutes.
      - major
@@ -83,7 +83,7 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - minor
      - Local gain within ±8% over the unclamped range, counter timed for 110 MHz.
      - linearity (model, not built yet), transfer
-     - Least local gain 78.6 (ss_cold), 82.4 (tt) and 82.0 MHz/V (ff_hot) over the span. Linearity not measured yet (no model).
+     - Least local gain 78.2 (ss_cold), 81.9 (tt) and 79.8 MHz/V (ff_hot) over the span. Linearity not measured yet (no model).
    * - R10
      - A follower body tied to vdda bends the slope by only 3.5%, too little to move the
        model's INL.
@@ -99,7 +99,7 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - Trim unit of 1/28 of the base leg (ratio 2.11), centred on the measured spread. Own rows
        trim ten mismatch samples at ff, 1.62 V and at ss, 1.98 V.
      - midscale_after_trim_mismatch_fast_low_supply and _slow_high_supply
-     - Met: 31.63 to 32.45 MHz at ff, 1.62 V (codes 9 to 14) and 31.70 to 32.27 MHz at ss, 1.98 V (codes 16 to 23).
+     - Met: 31.73 to 32.28 MHz at ff, 1.62 V (codes 11 to 16) and 31.70 to 32.31 MHz at ss, 1.98 V (codes 19 to 25).
    * - R12
      - A load that the swing loop drives into saturation cannot hold a fixed drop from 0.9 to
        9 uA. Its incremental resistance is about 15 times vsw/I, so 5 mV of mismatch between the
@@ -110,14 +110,14 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
        vsw is 0.2 V, and an NMOS mirror sinks vc, so the amplifier's output can approach vssa.
      - replica DC sweep (design notes), swing, mismatch rows
      - Final load at 1.10 to 1.36 times vsw/I from 1.5 to 10 uA at ss_cold and ff_hot (scratch
-       sweep). Swing 9.6% at most (ff_hot). Mismatch trims met.
+       sweep). Swing 5.8% at most (ff_hot). Mismatch trims met.
    * - R13
      - With a saturated load the replica's gain from vc is about 50, and 60° of margin needs
        about 90 pF on vc.
      - major
      - Closed by R12. With resistive loads 0.65 pF on vc serves.
      - stability_swing at 0.1 and 0.6 V at every corner
-     - 68° at least (tt, 0.1 V), 84° at most.
+     - 71° at least (tt, 0.1 V), 84° at most.
    * - R14
      - vsw = iref R with a fixed iref puts the poly sheet into the frequency twice, and the
        untrimmed spread (2.09 to 2.29) exceeds the DAC's ratio.
@@ -125,28 +125,29 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - iref is the bandgap voltage across a res_high_po in every bench, so vsw = k iref R_sw is
        sheet-free. The DAC was recentred on the measured spread (18 diode units).
      - midscale_after_trim at nine points, the mismatch rows
-     - Codes 9 to 20 at the nine points and 9 to 23 over the mismatch samples, all within 2%.
+     - Codes 11 to 23 at the nine points and 11 to 25 over the mismatch samples, all within 2%.
    * - R15
      - Nothing in the loop change explains the first netlist's 546 ns start-up at ss_cold.
      - major
-     - Tails keep flowing while en is low. The source of the slow decay is to be found and named.
+     - Tails keep flowing while en is low. The slow decay came from the pair's source node,
+       which sat about 80 mV above its running level while the tail was switched off it. The
+       tail is no longer switched, and the preset works through that node (design notes).
      - startup at every corner, startup_mismatch
-     - Missed: 253 to 259 ns at the three corners, 128 to 359 ns over ten samples. The first
-       period is short and the next ones settle over about 0.5 us (design notes, open rows).
+     - 127 to 135 ns at the three corners, 120 to 140 ns over ten samples at tt.
    * - R16
      - The replica as first planned left out the keep-alive tail and the swing-enhancing PMOS,
        so the ring's swing would grow by 14% at ff_hot, 0.1 V, against 2% at 0.6 V.
      - major
      - The replica copies the whole low side of a cell, now including the tail offset.
      - swing and gain at every corner, kappa in the design notes
-     - Swing 4.1 to 9.6%. kappa 1.5 to 3.5% over 3 to 8 uA with the offsets included.
+     - Swing 2.1 to 5.8%. kappa 1.5 to 3.5% over 3 to 8 uA with the offsets included.
    * - R17
      - The loop's replica, amplifier and reference take the macro over the 40 uA stretch.
      - minor
      - The stretch is sought in the input stage and the converter. The current with en low is a
        datasheet figure.
      - supply_current and its stretch row
-     - 52.9 uA at tt, under 60 uA. The stretch of 40 uA is missed.
+     - 54.7 uA at tt, under 60 uA. The stretch of 40 uA is missed.
    * - R18
      - The first converter's low pulse shrank to 3.2 ns at 45 to 55 MHz, so an input above the
        span could stop fout and read low.
@@ -154,8 +155,8 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - A converter that drives its gain node with equal mirrored currents both ways. A
        conversion window at 1.0 V must read 255.
      - converter_duty_min and _max, conversion_over_range
-     - Duty 48.5 to 51.0% up to the drawn ring's highest frequency (62 to 86 MHz). Code 255 at
-       1.0 V at every corner.
+     - Duty 49.0 to 51.5% up to the drawn ring's highest frequency. Code 255 at 1.0 V at every
+       corner.
    * - R19
      - The first input pair entered moderate inversion at the top of the span, and the
        swing-enhancing PMOS hardly conducted at a swing of 0.15 to 0.2 V.
@@ -164,5 +165,5 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
        and completes each transition. What the swing-enhancing pair and the self-excited devices
        contribute is measured.
      - gain at every corner, the design notes
-     - Gain 78.6 to 82.4 MHz/V at its least. Without the swing-enhancing PMOS the ring runs 7% faster, and
+     - Gain 78.2 to 81.9 MHz/V at its least. Without the swing-enhancing PMOS the ring runs 7% faster, and
        without the self-excited devices 10% faster, at 3 uA at tt.

@@ -2,8 +2,8 @@
 
 * input pair
 * wide, so the pair stays near weak inversion at the highest tail
-xmn_inp outn inp common vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_inn outp inn common vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_inp outn inp tail vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_inn outp inn tail vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * symmetric loads
 * The replica sets vc so that the whole tail drops vsw across one side. The poly resistor
@@ -25,22 +25,22 @@ xmp_sn gate_n vc outn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1
 * completes every transition. The input pair must stay twice as wide as it, or a stage
 * can hold its state against its input. The pmos sees only vsw and hardly conducts.
 xmp_ep outp outn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmn_ep outp outn common vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_ep outp outn tail vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_en outn outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmn_en outn outp common vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_en outn outp tail vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tails and preset
-* With en low the DAC current is split about 3:1 between outp and outn rather than
-* stopped, so the legs stay saturated and the outputs sit near their running levels.
-xmn_sw common en tail vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_preset outp en_b tail vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmn_balance outn en_b tail vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* tail and preset
+* While en is low the preset pair takes most of the tail from the pair's own source node,
+* so that node sits at its running level and the stage is held at a small differential. The
+* tail is never switched, and nothing on it has to settle at en.
+xmn_preset outp en_b tail vssa sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmn_balance outn en_b tail vssa sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; the 2:1 split sets the first period within 2%
 xmp_enb en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmn_enb en_b en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * The keep-alive tail is a stack of three l=6 devices because the l=20 bin
 * fails BSIM parameter checks at -40 C.
-xmn_keep1 common vbn keep_1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_keep1 tail vbn keep_1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmn_keep2 keep_1 vbn keep_2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmn_keep3 keep_2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends

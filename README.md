@@ -7,42 +7,71 @@ DAC scales that current into the tails of a three-stage differential ring, and a
 the ring's rising edges over 8 us windows of the 1 MHz system clock. The code is the count minus
 128, clamped to 0..255, so 32 MHz at 0.35 V reads 128.
 
+The ring holds its own swing. A replica of one cell's low side carries a fourth DAC tail, and an
+amplifier sets the load control line vc so that the replica's whole tail drops 0.2 V, which is
+a copy of iref across a poly resistor. Each load is an lvt PMOS on vc with a poly resistor in
+parallel, so the swing stays near 0.2 V a side and the frequency follows the tail current.
+iref is the radio's bandgap voltage across a res_high_po, so the swing does not depend on the
+poly sheet.
+
 The analog part is the hand-written SPICE subcircuit `aurvo` (spice/aurvo.spice and one file a
-block). The counter is the SystemVerilog module `aurvo_counter` (rtl/aurvo_counter.sv).
+block). The counter is the SystemVerilog module `aurvo_counter` (rtl/aurvo_counter.sv). The
+ring (with its replica) and the trim DAC are drawn by short Magic scripts from the kit's device
+generators and signed off extracted.
 
 ```
-          vdda                                                                       vddd
- vin --> aurvo_input --ictl--> aurvo_dac --tail_a,b,c--> aurvo_ring --outp,outn--> aurvo_d2c --fout--> aurvo_counter --> code[7:0], valid
-         followers, OTA,       diode, base and          three swing-enhanced                             ^    ^     ^
-         pass device, R        binary legs, trim[4:0]   symmetric-load cells                             clk  rst_n en
- iref -> aurvo_bias --vbp, vbn, vc--> input stage, keep-alive tails, loads, converter
- en ---> ring tails and preset, converter, counter windows
+          vdda                                                                         vddd
+ vin --> aurvo_input --ictl--> aurvo_dac --tail_a,b,c,r--> aurvo_ring --outp,outn--> aurvo_d2c --fout--> aurvo_counter --> code[7:0], valid
+         followers, OTA,       diode, base and            three swing-enhanced                           ^    ^     ^
+         pass device, R        binary legs, trim[4:0]     cells, replica and swing loop                  clk  rst_n en
+ iref -> aurvo_bias --vbp, vbn--> input stage, keep-alive tails, tail offsets, swing reference, converter
+ en ---> ring preset, converter, counter windows
 ```
+
+| block | drawn | layout |
+|---|---|---|
+| aurvo_ring | yes, layout/aurvo_ring.tcl | ![ring](doc/aurvo_ring_layout.png) |
+| aurvo_dac | yes, layout/aurvo_dac.tcl | ![dac](doc/aurvo_dac_layout.png) |
+| aurvo_bias, aurvo_input, aurvo_d2c | no, schematics with estimated wire loads | |
 
 ## Results
 
-No block is drawn yet, so every figure below is from the schematic with estimated wire loads.
-All come from one `signoff run signoff/aurvo.toml` of this netlist. Rows not yet met stand in
-signoff/pending with their figures, and doc/design_notes.rst gives their causes and the attempts
-made on them.
+All figures come from one `signoff run signoff/aurvo.toml` of this netlist, with the ring and the
+DAC extracted from their layouts (capacitance only) and the bias, input stage and converter as
+schematics with estimated wire loads. Rows not yet met stand in signoff/pending with their
+figures, and doc/design_notes.rst gives their causes and the attempts made on them.
 
 | row | limit | figure | corner | state |
 |---|---|---|---|---|
-| supply current | at most 60 uA (stretch 40 uA) | 35.4 uA | tt | met |
-| mid-scale after trim | 31.36 to 32.64 MHz | 31.70 to 32.15 MHz | nine process and supply points at 27 C | met |
-| the same, mismatch | 31.36 to 32.64 MHz | 31.62 to 32.41 MHz | 10 samples each at tt, ff at 1.62 V, ss at 1.98 V | met |
-| gain | at least 70 MHz/V | 58.3 MHz/V | tt (59.1 ss_cold, 52.0 ff_hot) | missed |
-| swing variation | under 15% | 27.3% | tt (46.6% ss_cold, 174% ff_hot) | missed |
-| start-up at 0.1 V | at most 200 ns | 132 ns | tt (100 ns ff_hot, 546 ns ss_cold) | missed at ss_cold |
-| V-to-I phase margin | at least 60° | 80.9° | tt (74.0° at least, ff_hot) | met |
-| code at 0.35 V | 122 to 134 | 128 | tt | met |
-| code span 0.1 to 0.6 V | at least 255 | 255 | tt and ss_cold (233 ff_hot) | missed at ff_hot |
+| supply current | at most 60 uA (stretch 40 uA) | 54.7 uA | tt | met (stretch missed) |
+| mid-scale after trim | 31.36 to 32.64 MHz | 31.68 to 32.18 MHz | nine process and supply points at 27 C | met |
+| the same, mismatch | 31.36 to 32.64 MHz | 31.55 to 32.34 MHz | 10 samples each at tt, ff at 1.62 V, ss at 1.98 V | met |
+| gain | at least 70 MHz/V | 81.9 MHz/V | tt (78.2 ss_cold, 79.8 ff_hot) | met |
+| swing variation | under 15% | 2.1% | tt (4.9% ss_cold, 5.8% ff_hot) | met |
+| start-up at 0.1 V | at most 200 ns | 127 ns | tt (129 ns ss_cold, 135 ns ff_hot) | met |
+| start-up, mismatch | at most 200 ns | 120 to 140 ns | 10 samples at tt | met |
+| V-to-I phase margin | at least 60° | 81° | tt (76° at least, ff_hot) | met |
+| swing loop phase margin | at least 60° | 71° | tt at 0.1 V (72° ff_hot, 78° ss_cold) | met |
+| swing loop from either rail of vc | within 2% | 0.33% | tt (1.10% at most, ff_hot) | met |
+| code at 0.35 V | 122 to 134 | 126 | tt | met |
+| code at 0.35 V over temperature | 108 to 148 | 126 (ss_cold), 119 (ff_hot) | trimmed at 27 C | met |
+| code span 0.1 to 0.6 V | at least 255 | 255 | every corner | met |
+| code at 1.0 V, above the span | 255 | 255 | every corner | met |
+| converter duty cycle | 40 to 60% | 49.0 to 51.5% | every corner, over the ring's whole range | met |
 | linearity, model agreement, counter bench and flow | | not built yet | | pending |
+
+The two drawn blocks are signed off on their own by signoff/aurvo_ring.toml and
+signoff/aurvo_dac.toml, each with zero DRC errors in KLayout's deck and Magic's full rules, an
+LVS match, and one row on the block alone: the ring's frequency with every tail at 4 uA
+(19.3 to 23.1 MHz) and the DAC's tail ratio at code 31 (3.20 to 3.25, design ratio 59/18).
+The DAC's planted fault, one unit leg drawn narrow, is caught by its LVS, and the ring's, the
+preset pair left out of the delay cell, by the start-up row.
 
 ## Set-up
 
-Two commands do everything from a fresh clone. The first converts 0.35, 0.6 and 0.1 V at the
-typical corner and prints the codes. The second runs the tests.
+Two commands do everything from a fresh clone. The first draws the ring and the DAC, trims,
+converts 0.35, 0.6, 0.1 and 1.0 V at the typical corner and prints the codes. The second runs
+the tests.
 
 ```
 make convert
@@ -53,22 +82,23 @@ Both need the `signoff` command, which is a required tool of this project: it ru
 at each corner, holds each figure to the specification and gives the verdict. Only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending. The machine also needs ngspice 45 with its Icarus co-simulation library,
-Icarus Verilog, the sky130A PDK under $PDK_ROOT and Python 3 with NumPy. `make setup` makes a
-virtual environment in build/ with pytest.
+Icarus Verilog, Magic, netgen and KLayout, the sky130A PDK under $PDK_ROOT and Python 3 with
+NumPy. `make setup` makes a virtual environment in build/ with pytest.
 
 | command | does |
 |---|---|
 | `make sim BENCH=transfer CORNER=ss_cold` | one bench at one corner |
 | `make trim CORNER=ff_hot` | the production trim |
+| `make layout` | the GDS of the ring and the DAC in build/layout |
+| `make layout-png` | the layout pictures in doc/ |
 | `make test` | measurement, trim and counter tests |
-| `make signoff` | the whole sign-off |
+| `make signoff` | the whole sign-off, every configuration in signoff/ |
+| `make crossings` | each block's shortest bench at the corners beyond the sign-off's, outside CI |
 | `make pending` | the open items |
 
 ## Run time
 
-`.ci/run` took 440 to 596 s of wall time in five runs from clean clones on 8 cores, almost all
-of it in `signoff run`. The longest bench is the conversion, about 6 minutes a corner on one
-thread, which is over its budget of 180 s. A trim step takes 5 to 6 s.
+RUN_TIME
 
 ## Production trim
 
@@ -87,8 +117,10 @@ changed, so a mismatch sample is trimmed on its own devices.
 | spice/ | the blocks and the top subcircuit |
 | rtl/ | the counter |
 | aurvo/ | trim, benches and measurement code in Python |
-| benches/ | the loop-gain deck and the counter's co-simulation wrapper |
-| scripts/ | the DAC netlist generator |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests and the counter testbench |
-| doc/ | design review and design notes |
+| layout/ | the Magic scripts of the drawn ring and DAC |
+| benches/ | the loop-gain and block decks and the counter's co-simulation wrapper |
+| scripts/ | the DAC netlist generator and the layout picture script |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners, run outside CI |
+| tests/ | pytest tests, the counter testbench and the planted faults |
+| doc/ | design review, design notes and layout pictures |
