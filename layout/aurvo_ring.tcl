@@ -364,6 +364,18 @@ foreach row {n p} {
 
 proc gap {first second} { expr {max([dict get $first spacing], [dict get $second spacing])} }
 
+# devices side by side from x, each at its own spacing; returns the right end
+proc place_row {items x row} {
+    set previous ""
+    foreach item $items {
+        if {$previous ne ""} { set x [expr {$x + [gap $previous $item]}] }
+        place $item [expr {$x + [dict get $item half]}] $row 1
+        set x [expr {$x + 2 * [dict get $item half]}]
+        set previous $item
+    }
+    return $x
+}
+
 # delay cell, the two sides mirrored about the centre
 foreach row {n p} {
     set centre_devices($row) [lmap name [set delay_${row}mos] { element $delay $name $row }]
@@ -389,14 +401,7 @@ set delay_width [grid [expr {2 * (max($half(n), $half(p)) + $margin)}]]
 set middle [expr {$delay_width / 2}]
 begin aurvo_delay_cell $slots
 foreach row {n p} {
-    set x [expr {$middle - $width($row) / 2}]
-    set previous ""
-    foreach item $centre_devices($row) {
-        if {$previous ne ""} { set x [expr {$x + [gap $previous $item]}] }
-        place $item [expr {$x + [dict get $item half]}] $row 1
-        set x [expr {$x + 2 * [dict get $item half]}]
-        set previous $item
-    }
+    place_row $centre_devices($row) [expr {$middle - $width($row) / 2}] $row
     foreach pair $pairs($row) {
         lassign $pair items offset
         place [lindex $items 0] [expr {$middle - $offset}] $row 1
@@ -414,14 +419,7 @@ set x0 [expr {$margin + [llength $connectors] + 0.5}]
 begin aurvo_replica $replica_slots
 set replica_width 0
 foreach row {n p} {
-    set x $x0
-    set previous ""
-    foreach item $replica_items($row) {
-        if {$previous ne ""} { set x [expr {$x + [gap $previous $item]}] }
-        place $item [expr {$x + [dict get $item half]}] $row 1
-        set x [expr {$x + 2 * [dict get $item half]}]
-        set previous $item
-    }
+    set x [place_row $replica_items($row) $x0 $row]
     set replica_width [expr {max($replica_width, $x + $margin)}]
 }
 set replica_width [grid $replica_width]
