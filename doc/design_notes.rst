@@ -267,18 +267,19 @@ Converter mismatch
    With a 1.5 uA tail the converter's node no longer reached the rails at 110 MHz, so a 10 mV
    threshold shift in one mirror device moved the duty cycle by 4 to 10%. With ideal sine inputs
    the spread was 13% at one sigma, and one sample's fout stopped. A 3 uA tail brings this to
-   4.7%. Ten mismatch samples then read 41.1 to 57.2% at tt, 42.4 to 58.6% at ss_cold and 39.7
-   to 56.4% at ff_hot, with one sample under 40% near 110 MHz. The converter draws about 7.6 uA
-   at mid-scale at tt, over the architecture's 5 uA budget. No row covers the converter's
+   4.7%. Ten mismatch samples of the duty bench, run in a scratch configuration on the ring's
+   schematic of the time, then read 41.1 to 57.2% at tt, 42.4 to 58.6% at ss_cold and 39.7 to
+   56.4% at ff_hot, with one sample under 40% near 110 MHz. The same runs put the converter's
+   current at about 7.6 uA at mid-scale at tt, over the architecture's 5 uA budget. No row covers the converter's
    mismatch, and a duty-cycle correction loop is the likely fix if one is added.
 
 Duty bench windows
    With the ring extracted the tails run slower, and the first windows of the duty bench held
    fewer than five periods, so its measures failed. The windows were lengthened. The bench steps
    the tail in separate transients, because the swing loop takes several hundred ns to follow a
-   step within one. The drawn ring reaches at most 76 MHz at tt, 62 MHz at ss_cold and 86 MHz
-   at ff_hot, where a higher tail slows it again because vc reaches its floor, so the bench
-   never reaches 110 MHz with the ring. Scratch runs with ideal sine inputs gave 47.8 to 53.2%
+   step within one. In the full sign-off run the drawn ring spans 7.1 to 72.5 MHz at tt, 6.7 to
+   58.8 MHz at ss_cold and 7.6 to 81.8 MHz at ff_hot. Above that a higher tail slows it again,
+   because vc reaches its floor, so the bench never reaches 110 MHz with the ring. Scratch runs with ideal sine inputs gave 47.8 to 53.2%
    at 5 and 110 MHz at tt, ss_cold, ff_hot, ss at 1.62 V and 85 C, and ff at 1.98 V and -40 C.
 
 Input stage

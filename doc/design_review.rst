@@ -155,8 +155,8 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - A converter that drives its gain node with equal mirrored currents both ways. A
        conversion window at 1.0 V must read 255.
      - converter_duty_min and _max, conversion_over_range
-     - Duty 49.0 to 51.5% up to the drawn ring's highest frequency. Code 255 at 1.0 V at every
-       corner.
+     - Duty 49.0 to 51.5% over the drawn ring's range (up to 58.8 to 81.8 MHz). Code 255 at
+       1.0 V at every corner.
    * - R19
      - The first input pair entered moderate inversion at the top of the span, and the
        swing-enhancing PMOS hardly conducted at a swing of 0.15 to 0.2 V.
