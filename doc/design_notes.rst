@@ -1,9 +1,11 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are from the
-schematic at the typical corner unless a corner is named. The runs were short scratch benches
-of one block or of the whole macro.
+Each entry is a failure met while designing, with its cause and the fix. Figures are at the
+typical corner unless a corner is named. They come from short scratch benches of one block or
+of the whole macro on the schematic, unless an entry names a project bench or says that the
+ring and the DAC were extracted. "The full sign-off run" is the ``signoff run
+signoff/aurvo.toml`` whose figures the README gives, with the ring and the DAC extracted.
 
 Swing loop
 ----------
