@@ -98,8 +98,8 @@ NumPy. `make setup` makes a virtual environment in build/ with pytest.
 
 ## Run time
 
-`.ci/run` took 1105 s of wall time from a clean clone on 8 cores, almost all of it in
-`signoff run signoff/aurvo.toml` (1008 s for the specification rows, 68 s for the planted
+`.ci/run` took 1061 and 1105 s of wall time in two runs from clean clones on 8 cores, almost all of it in
+`signoff run signoff/aurvo.toml` (964 to 1008 s for the specification rows, 68 to 70 s for the planted
 fault). The drawn blocks' configurations take under 15 s each. The longest bench is the
 conversion, 756 to 833 s a corner on one thread (trim included), which is over its budget of
 180 s. A trim step takes 5 to 6 s.
