@@ -25,7 +25,8 @@ Replica load
    1.17 times vsw/I from 1.5 to 10 uA at ss_cold (vc 0.84 to 0.08 V), 1.27 to 1.13 at tt and
    1.19 to 1.10 at ff_hot. Below about 1 uA (0.98 uA ss_cold, 1.16 uA ff_hot) the resistor
    alone drops more than vsw, and the loop loses its hold. The lowest cell current in operation
-   is about 1.4 uA (0.1 V input, lowest trim code), so the loop keeps control over the span.
+   is estimated at about 1.4 uA (0.1 V input, lowest trim code, offset and keep-alive tail
+   included), so the loop keeps control over the span.
 
 Partial switching
    With the swing-enhancing pair driven from the stage input, as in the first netlist, the ring
@@ -35,8 +36,9 @@ Partial switching
    so it adds positive feedback that scales with the tail current and every transition
    completes. Its width sets the balance. At 3/11 of the tail the swing still varied by 28% at
    tt, at 6/14 the ring held its state at ff_hot with vsw near 0.13 V, and 4/12 is kept. The
-   input pair must stay at twice the width of that NMOS, which leaves about 19 mV of threshold
-   mismatch at -40 C before a stage could hold against its input.
+   input pair must stay at twice the width of that NMOS. By a weak-inversion estimate this
+   leaves about 19 mV of threshold mismatch at -40 C before a stage could hold against its
+   input. The mismatch rows, which hold, are the test of it.
 
 Swing at ff_hot
    With vsw near 0.135 V the cell's gain, vsw/(2 n kT/q), fell to about 1.7 at 85 C, and the
@@ -48,13 +50,14 @@ Compression at the top of the span
    The ring's frequency per tail current falls by about 9% from 1.1 to 8 uA, and the input stage
    and the DAC compress the tail by another 4% (a DC sweep of input stage and DAC: slope ratio
    0.954 to 0.963 from 0.1 to 0.6 V). Wider or shorter input pairs, a weaker self-excited gate
-   and a smaller load PMOS did not change the ring's share. The first run of the transfer bench
-   gave 71.2, 72.0 and 70.7 MHz/V at tt, ss_cold and ff_hot. Each tail now receives 0.45 uA from
-   vdda through a PMOS on vbp ahead of its cell, which makes the frequency that the tail does not
-   scale slightly negative. The transfer bench then gave 80.8, 82.2 and 82.5 MHz/V with the
-   ring and DAC extracted. A first attempt used an NMOS on vbn from the tail node to vssa,
-   which adds to the cell current instead of taking from it, and lowered the gain to 66 MHz/V
-   at tt.
+   and a smaller load PMOS did not change the ring's share. The first runs of the transfer bench
+   on the schematic gave 71.2, 72.0 and 70.7 MHz/V at tt, ss_cold and ff_hot. Each tail now
+   receives 0.45 uA from vdda through a PMOS on vbp ahead of its cell, which makes the frequency
+   that the tail does not scale slightly negative. A transfer run with the ring and DAC
+   extracted, before the last preset change, then gave 80.8, 82.2 and 82.5 MHz/V, and the full
+   sign-off run gives 81.9, 78.2 and 79.8 MHz/V. A first attempt used an NMOS on vbn from the
+   tail node to vssa, which adds to the cell current instead of taking from it, and lowered the
+   gain to 66 MHz/V at tt on the schematic.
 
 Frequency not scaled by the tail
    A fit of f = a I + b over tails of 3 to 8 uA gives b/32 MHz, which counts as kappa, of
@@ -69,8 +72,9 @@ Loop speed
    to settle from either rail and lagged each input step of the transfer bench, so the swing
    rose by up to 20% for 0.6 us after a step (0.405 against 0.335 V at ff_hot). With 0.3 pF the
    phase margin fell to 50 degrees at tt, 0.1 V. The amplifier now runs at 2 uA with an
-   18 x 18 um MIM (0.65 pF with the wiring), which gives a unity-gain frequency of 2 to 4 MHz and
-   68 to 84 degrees of margin.
+   18 x 18 um MIM (0.65 pF with the wiring). The swing_stability bench gave a unity-gain
+   frequency of 2 to 4 MHz at the time, and the full sign-off run gives 71 to 84 degrees of
+   margin.
 
 Enable coupled into vc
    In the first drawn ring, the en track ran beside the vc track along the whole row. 14 fF
@@ -104,6 +108,9 @@ Start-up from a switched tail
 
 Delay cell and ring
 -------------------
+
+The entries of this section were met on the first netlist, and the sizes they give are that
+netlist's.
 
 Common-mode oscillation
    The first ring oscillated with outp equal to outn. Each side of the cell holds a
@@ -150,7 +157,7 @@ Start-up from the preset
    whose preset disagrees with its input. The split sets the first period: preset widths of 1.0,
    1.15, 1.25, 1.35 and 1.53 um against 0.42 um gave first periods of -10%, -2%, +3%, +7% and
    +14% at tt (with en_b pulled up to outn). With 1.2 um and en_b from vdda the first period at
-   tt is within 2%. At ss_cold it is still 64% long (see Open rows).
+   tt was within 2%. At ss_cold it was still 64% long (see Earlier open rows).
 
 First swing loop (tried, not kept)
 ----------------------------------
@@ -222,10 +229,11 @@ Planted DAC fault
    tolerance, and would not be caught. The planted fault narrows the single-unit bit-0 leg of
    group a instead, a 14% error.
 
-DAC ratio below 59/28
-   The dac_ratio bench reads 2.05 to 2.10 at code 31 against 2.107, and 0.975 to 0.995 at code
-   0, with the tails held at 0.5 V. The diode sits near 0.6 V, so the output conductance of the
-   l=4 units leaves the tails 1 to 2.5% low. The trim absorbs it.
+DAC ratio below its design value
+   With 28 diode units the dac_ratio bench read 2.05 to 2.10 at code 31 against 2.107, and 0.975
+   to 0.995 at code 0, with the tails held at 0.5 V. The diode sits near 0.6 V, so the output
+   conductance of the l=4 units leaves the tails 1 to 2.5% low. With 18 units it reads 3.20 to
+   3.25 against 59/18 = 3.28 (signoff/aurvo_dac.toml, extracted). The trim absorbs it.
 
 Keep-alive stack shorts
    The l=6 keep-alive devices are drawn upright. A wrong rotation step put their metal1 links
@@ -237,6 +245,8 @@ Via enclosure
 
 Converter
 ---------
+
+The first two entries were met on the first netlist's converter.
 
 Small ring swing
    At 10 uA a stage the converter could not follow the ring's swing of about 0.3 V. Its tail
@@ -272,8 +282,9 @@ Converter mismatch
    4.7%. Ten mismatch samples of the duty bench, run in a scratch configuration on the ring's
    schematic of the time, then read 41.1 to 57.2% at tt, 42.4 to 58.6% at ss_cold and 39.7 to
    56.4% at ff_hot, with one sample under 40% near 110 MHz. The same runs put the converter's
-   current at about 7.6 uA at mid-scale at tt, over the architecture's 5 uA budget. No row covers the converter's
-   mismatch, and a duty-cycle correction loop is the likely fix if one is added.
+   current at about 7.6 uA at mid-scale at tt, over the architecture's 5 uA budget. No row
+   covers the converter's mismatch, and a duty-cycle correction loop is the likely fix if one
+   is added.
 
 Duty bench windows
    With the ring extracted the tails run slower, and the first windows of the duty bench held
@@ -281,8 +292,9 @@ Duty bench windows
    the tail in separate transients, because the swing loop takes several hundred ns to follow a
    step within one. In the full sign-off run the drawn ring spans 7.1 to 72.5 MHz at tt, 6.7 to
    58.8 MHz at ss_cold and 7.6 to 81.8 MHz at ff_hot. Above that a higher tail slows it again,
-   because vc reaches its floor, so the bench never reaches 110 MHz with the ring. Scratch runs with ideal sine inputs gave 47.8 to 53.2%
-   at 5 and 110 MHz at tt, ss_cold, ff_hot, ss at 1.62 V and 85 C, and ff at 1.98 V and -40 C.
+   because vc reaches its floor, so the bench never reaches 110 MHz with the ring. Scratch runs
+   with ideal sine inputs gave 47.8 to 53.2% at 5 and 110 MHz at tt, ss_cold, ff_hot, ss at
+   1.62 V and 85 C, and ff at 1.98 V and -40 C.
 
 Input stage
 -----------

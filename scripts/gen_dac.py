@@ -3,7 +3,7 @@
 
 import argparse
 
-# unit nfet at minimum width, because the 200-odd gates on ictl set the tail
+# unit nfet at minimum width, because the 250-odd gates on ictl set the tail
 # settling at vin=0.1 V, where ictl is smallest; l=4 keeps the tails flat
 # down to about 0.25 V on the pin
 UNIT_W = 0.42
@@ -11,9 +11,9 @@ UNIT_L = 4
 BASE_UNITS = 28
 BITS = 5
 
-# 18 diode units put the drawn ring's trim codes at 27 C near 10 (ff), 14 (tt)
-# and 19 (ss) over 1.62 to 1.98 V, and mismatch samples at the two ends of the
-# range trim to 9 to 23
+# 18 diode units put the drawn ring's trim codes at 27 C at 11 to 13 (ff), 16 to
+# 18 (tt) and 21 to 23 (ss) over 1.62 to 1.98 V, and mismatch samples at the two
+# ends of the range trim to 11 to 25
 DIODE_UNITS = 18
 
 # switches sit on the drain side and carry at most 16 units, so a short device
