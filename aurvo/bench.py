@@ -1,5 +1,6 @@
 """Command benches of the macro: each trims at 27 C first, then measures at the corner."""
 
+import dataclasses
 import os
 import sys
 
@@ -32,9 +33,9 @@ def idd(setting):
 
     # whole periods only, so the switching current averages exactly
     time, current = waves["time"], -waves["i(vsupply)"]
-    inside = (time >= edges[0]) & (time <= edges[-1])
-    average = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-    return {"ivdda_ua": average * 1e6}
+    running = measure.mean(time, current, edges[0], edges[-1])
+    idle = measure.mean(time, current, 0.1e-6, 0.28e-6)
+    return {"ivdda_ua": running * 1e6, "ivdda_en_low_ua": idle * 1e6}
 
 
 def transfer(setting):
@@ -84,7 +85,31 @@ def startup(setting):
     return {"t_osc_ns": delay * 1e9}
 
 
-BENCHES = {"idd": idd, "transfer": transfer, "startup": startup}
+def sensitivity(setting):
+    """Mid-scale code against vdda and iref, 5% either side, at the corner's trim."""
+    code = trimmed(setting)
+    window = 8e-6
+
+    def mid_frequency(name, vdd=setting.vdd, bandgap_v=circuit.BANDGAP_V):
+        shifted = dataclasses.replace(setting, vdd=vdd)
+        text = circuit.deck(shifted, setting.temp, code, [(0, MID)], 10e-9, 0.9e-6, ["v(fbuf)"],
+                            step=0.5e-9, reference=circuit.reference_lines(bandgap_v))
+        waves = circuit.simulate(setting, name, text)
+        frequency = measure.frequency(waves["time"], waves["v(fbuf)"], vdd / 2, start=0.4e-6)
+        print(f"{name}: vdda {vdd:.3f} V, bandgap {bandgap_v:.3f} V, {frequency / 1e6:.3f} MHz",
+              file=sys.stderr)
+        return frequency
+
+    low_supply = mid_frequency("vdda_low", vdd=0.95 * setting.vdd)
+    high_supply = mid_frequency("vdda_high", vdd=1.05 * setting.vdd)
+    low_reference = mid_frequency("iref_low", bandgap_v=0.95 * circuit.BANDGAP_V)
+    high_reference = mid_frequency("iref_high", bandgap_v=1.05 * circuit.BANDGAP_V)
+    supply_step = 0.1 * setting.vdd
+    return {"code_per_vdda_lsb_per_v": (high_supply - low_supply) * window / supply_step,
+            "code_per_iref_lsb_per_pct": (high_reference - low_reference) * window / 10}
+
+
+BENCHES = {"idd": idd, "transfer": transfer, "startup": startup, "sensitivity": sensitivity}
 
 
 def main(argv):

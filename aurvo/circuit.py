@@ -16,10 +16,17 @@ FOUT_WIRE_F = 10e-15
 
 # The radio makes iref as its bandgap voltage across a res_high_po, so iref follows the
 # poly sheet. 602 um of the 0.35 um resistor gives 2 uA at typical.
-REFERENCE_LINES = """vbandgap bandgap 0 1.2
+BANDGAP_V = 1.2
+
+
+def reference_lines(bandgap_v=BANDGAP_V):
+    return f"""vbandgap bandgap 0 {bandgap_v:g}
 xrbandgap bandgap bandgap_return 0 sky130_fd_pr__res_high_po_0p35 l=602
 vbandgap_return bandgap_return 0 0
 firef 0 iref vbandgap_return 1"""
+
+
+REFERENCE_LINES = reference_lines()
 
 
 @dataclass
@@ -97,7 +104,8 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
 
 
-def deck(setting, temp, code, vin_points, en_rise, stop, save, step=None, extra=""):
+def deck(setting, temp, code, vin_points, en_rise, stop, save, step=None, extra="",
+         reference=REFERENCE_LINES):
     """A transient deck of the whole macro, writing the saved vectors to bench.raw.
 
     vin_points is a PWL list of (time, volts) for the source behind 10 kOhm.
@@ -115,7 +123,7 @@ def deck(setting, temp, code, vin_points, en_rise, stop, save, step=None, extra=
 * supplies and reference
 vsupply vdda 0 {{vdd}}
 vlogic vddd 0 {{vdd}}
-{REFERENCE_LINES}
+{reference}
 
 * input through the rssi source impedance
 vinput vin_source 0 {pwl(vin_points)}

@@ -128,3 +128,34 @@ def phase_margin(frequency_hz, loop_gain):
     share = -y0 / (y1 - y0)
     phase_at_unity = phase[k - 1] + share * (phase[k] - phase[k - 1])
     return float(180 + math.degrees(phase_at_unity))
+
+
+def inl_pct_fs(inputs, codes, full_scale=256, lowest=0, highest=255):
+    """Largest distance of a code from the least-squares line over the unclamped codes.
+
+    Codes at the clamps (lowest, highest) are left out of the line and the result.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if inputs.ndim != 1 or inputs.shape != codes.shape:
+        raise MeasureError("inputs and codes must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(codes))):
+        raise MeasureError("inputs or codes hold a non-finite value")
+    inside = (codes > lowest) & (codes < highest)
+    if np.count_nonzero(inside) < 3 or np.ptp(inputs[inside]) == 0:
+        raise MeasureError("fewer than three unclamped codes at distinct inputs")
+    slope, intercept = np.polyfit(inputs[inside], codes[inside], 1)
+    error = codes[inside] - (slope * inputs[inside] + intercept)
+    return float(100 * np.abs(error).max() / full_scale)
+
+
+def mean(time, value, start, stop):
+    """Time average of value over [start, stop]."""
+    time, value = _arrays(time, value)
+    if not stop > start:
+        raise MeasureError("window is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("window reaches outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))

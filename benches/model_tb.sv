@@ -1,0 +1,115 @@
+`timescale 1ns/1ps
+
+module model_tb;
+
+`include "model_parameters.svh"
+
+    localparam int    PERIODS      = 200;
+    localparam real   WINDOW_NS    = 8000.0;
+    // a window's count reaches code about 6 us after the window's middle
+    localparam real   WINDOW_LAG_NS = 6000.0;
+    localparam real   RAMP_STEP_NS = 100.0;
+
+    real        vin = 0.0;
+    real        frequency_hz;
+    logic       en = 1'b0;
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       fout;
+    logic [7:0] code;
+    logic       valid;
+    real        ramp_start_ns;
+
+    aurvo_model #(
+        .RESISTANCE_OHM     (RESISTANCE_OHM),
+        .OFFSET_V           (OFFSET_V),
+        .MIRROR_RATIO       (MIRROR_RATIO),
+        .ICTL_MAX_A         (ICTL_MAX_A),
+        .COMPRESSION_ORDER  (COMPRESSION_ORDER),
+        .DAC_M0             (DAC_M0),
+        .DAC_OFFSET_A       (DAC_OFFSET_A),
+        .RING_GAIN_HZ_PER_A (RING_GAIN_HZ_PER_A),
+        .RING_OFFSET_A      (RING_OFFSET_A),
+        .STAGE_DELAY_S      (STAGE_DELAY_S),
+        .DEFICIT_HZ         (DEFICIT_HZ),
+        .DEFICIT_TAIL_A     (DEFICIT_TAIL_A),
+        .DEFICIT_CURRENT_A  (DEFICIT_CURRENT_A)
+    ) model (
+        .vin          (vin),
+        .en           (en),
+        .trim         (TRIM_CODE[4:0]),
+        .fout         (fout),
+        .ictl_a       (),
+        .tail_a       (),
+        .frequency_hz (frequency_hz)
+    );
+
+    aurvo_counter counter (
+        .fout  (fout),
+        .clk   (clk),
+        .rst_n (rst_n),
+        .en    (en),
+        .code  (code),
+        .valid (valid)
+    );
+
+    always #500 clk = ~clk;
+
+    function automatic real ramp_at(real time_ns);
+        real share;
+        share = (time_ns - ramp_start_ns) / (RAMP_WINDOWS * WINDOW_NS);
+        if (share < 0.0)
+            share = 0.0;
+        if (share > 1.0)
+            share = 1.0;
+        return RAMP_START_V + share * (RAMP_STOP_V - RAMP_START_V);
+    endfunction
+
+    // fout frequency at one input
+    task automatic measure_point(input real volts);
+        realtime first;
+        vin = volts;
+        repeat (4) @(posedge fout);
+        first = $realtime;
+        repeat (PERIODS) @(posedge fout);
+        $display("point %.6f %.9e", volts, PERIODS / ($realtime - first) * 1e9);
+    endtask
+
+    always @(posedge clk)
+        if (valid && ramp_start_ns > 0.0)
+            $display("window %0d %.6f", code, ramp_at($realtime - WINDOW_LAG_NS));
+
+    initial begin
+        int  points;
+        int  status;
+        real volts;
+
+        ramp_start_ns = 0.0;
+        #100 rst_n = 1'b0;
+        #2200 rst_n = 1'b1;
+        #1237 en = 1'b1;
+
+        points = $fopen("model_points.txt", "r");
+        if (points == 0) begin
+            $display("error: no model_points.txt");
+            $finish;
+        end
+        while (!$feof(points)) begin
+            status = $fscanf(points, "%f\n", volts);
+            if (status == 1)
+                measure_point(volts);
+        end
+        $fclose(points);
+
+        // slow ramp over the span, one code per several windows
+        vin = RAMP_START_V;
+        repeat (3) @(posedge valid);
+        ramp_start_ns = $realtime;
+        while ($realtime < ramp_start_ns + (RAMP_WINDOWS + 1) * WINDOW_NS) begin
+            #RAMP_STEP_NS vin = ramp_at($realtime);
+        end
+        $display("done");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,146 @@
+import numpy as np
+import pytest
+
+from aurvo import fit, measure, ngspice
+from aurvo.measure import MeasureError
+from aurvo.model import CHAIN_INPUTS, parse_model_log
+
+
+# inl
+
+def test_inl_of_a_line_is_zero():
+    vin = np.linspace(0.1, 0.6, 200)
+    codes = np.clip(np.round(700 * (vin - 0.17)), 0, 255)
+    assert measure.inl_pct_fs(vin, codes) < 0.25
+
+
+def test_inl_known_bump():
+    vin = np.linspace(0.2, 0.5, 301)
+    codes = 10 + 800 * (vin - 0.2)
+    codes[150] += 5.12
+    # the bump pulls the line by a little, so the figure sits just under 2% of 256
+    assert measure.inl_pct_fs(vin, codes) == pytest.approx(2.0, rel=0.02)
+
+
+def test_inl_leaves_clamped_codes_out():
+    vin = np.linspace(0.1, 0.6, 501)
+    codes = np.clip(700 * (vin - 0.17), 0, 255)
+    assert measure.inl_pct_fs(vin, codes) < 1e-6
+
+
+def test_inl_order_of_points_does_not_matter():
+    vin = np.linspace(0.2, 0.5, 31)
+    codes = 5 + 700 * (vin - 0.2) + 3 * np.sin(20 * vin)
+    forward = measure.inl_pct_fs(vin, codes)
+    assert measure.inl_pct_fs(vin[::-1], codes[::-1]) == pytest.approx(forward)
+
+
+def test_inl_refuses_too_few_codes():
+    with pytest.raises(MeasureError):
+        measure.inl_pct_fs([0.1, 0.2, 0.3], [0, 255, 255])
+    with pytest.raises(MeasureError):
+        measure.inl_pct_fs([0.1, 0.2], [1, 2, 3])
+
+
+# mean
+
+def test_mean_of_a_ramp_and_a_window():
+    time = np.linspace(0, 1, 101)
+    assert measure.mean(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        measure.mean(time, time, 0.5, 1.5)
+    with pytest.raises(MeasureError):
+        measure.mean(time, time, 0.5, 0.5)
+
+
+# input stage
+
+def test_input_stage_recovers_its_parameters():
+    stage = fit.InputStage(73e3, 0.002, 0.5, 6.0e-6, 12.0)
+    vin = np.arange(0, 1.8001, 0.025)
+    ictl = stage.ictl(vin)
+    found = fit.input_stage(vin, ictl, 73e3)
+    assert found.mirror_ratio == pytest.approx(0.5, rel=2e-3)
+    assert found.offset_v == pytest.approx(0.002, abs=3e-4)
+    assert found.ictl_max_a == pytest.approx(ictl.max())
+    assert np.abs(found.ictl(vin) - ictl).max() < 0.01 * ictl.max()
+
+
+def test_input_stage_refuses_a_falling_curve():
+    vin = np.linspace(0, 1, 41)
+    with pytest.raises(MeasureError):
+        fit.input_stage(vin, 1e-6 - 1e-6 * vin, 73e3)
+    with pytest.raises(MeasureError):
+        fit.input_stage(vin, vin * 1e-5, -1.0)
+
+
+# dac
+
+def test_dac_recovers_ratio_and_offset():
+    ictl = np.linspace(0.7e-6, 4.1e-6, 10)
+    tail = 1.5 * (1 + 17 / 28) * ictl + 90e-9
+    m0, offset = fit.dac(ictl, tail, 17, (0, 1))
+    assert m0 == pytest.approx(1.5)
+    assert offset == pytest.approx(90e-9, rel=1e-6)
+
+
+def test_dac_code_matters():
+    ictl = np.linspace(1e-6, 4e-6, 5)
+    low, _ = fit.dac(ictl, 2 * ictl, 0, (0, 1))
+    high, _ = fit.dac(ictl, 2 * ictl, 28, (0, 1))
+    assert low == pytest.approx(2 * high)
+    with pytest.raises(MeasureError):
+        fit.dac(ictl, 2 * ictl, 32, (0, 1))
+
+
+# ring
+
+def test_ring_recovers_the_held_swing_law():
+    truth = fit.Ring(5.5e12, -0.15e-6, 0.2e-9)
+    tail = np.geomspace(1.8e-6, 11e-6, 10)
+    found = fit.ring(tail, truth.held(tail))
+    assert found.gain_hz_per_a == pytest.approx(5.5e12, rel=0.01)
+    assert found.offset_a == pytest.approx(-0.15e-6, abs=0.01e-6)
+    assert found.stage_delay_s == pytest.approx(0.2e-9, rel=0.05)
+    assert found.deficit_hz == 0.0
+
+
+def test_ring_finds_the_low_tail_deficit():
+    truth = fit.Ring(5.5e12, -0.15e-6, 0.2e-9, 0.8e6, 1.8e-6, 0.5e-6)
+    tail = np.geomspace(1.8e-6, 11e-6, 10)
+    frequency = truth.frequency(tail)
+    found = fit.ring(tail, frequency)
+    assert np.abs(found.frequency(tail) / frequency - 1).max() < 0.005
+    assert found.deficit_hz == pytest.approx(0.8e6, rel=0.3)
+
+
+def test_ring_refuses_bad_curves():
+    with pytest.raises(MeasureError):
+        fit.ring([1e-6, 2e-6], [1e6, 2e6])
+    tail = np.geomspace(1.8e-6, 11e-6, 8)
+    with pytest.raises(MeasureError):
+        fit.ring(tail, -tail * 5e12)
+
+
+# model log
+
+def model_log(windows=((0, 0.1), (128, 0.35), (255, 0.6))):
+    lines = [f"point {vin:.6f} {30e6 + vin * 1e7:.9e}" for vin in CHAIN_INPUTS]
+    lines += [f"window {code} {vin:.6f}" for code, vin in windows]
+    lines += ["done", "benches/model_tb.sv:107: $finish called at 1 (1ps)"]
+    return "\n".join(lines) + "\n"
+
+
+def test_model_log_reads_points_and_windows():
+    points, windows = parse_model_log(model_log())
+    assert points[0.31] == pytest.approx(30e6 + 3.1e6)
+    assert windows == [(0, 0.1), (128, 0.35), (255, 0.6)]
+
+
+def test_model_log_refuses_garbled_or_short_logs():
+    with pytest.raises(ngspice.SimulationError):
+        parse_model_log(model_log().replace("window 128", "window x"))
+    with pytest.raises(ngspice.SimulationError):
+        parse_model_log(model_log(windows=()))
+    with pytest.raises(ngspice.SimulationError):
+        parse_model_log("\n".join(model_log().splitlines()[1:]))
