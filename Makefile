@@ -4,7 +4,7 @@ CORNER ?= tt
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup sim trim convert test signoff pending crossings clean
+.PHONY: all setup sim trim convert test signoff pending crossings model-record plots characterise datasheet clean
 
 all: test
 
@@ -71,6 +71,37 @@ crossings: setup spice/aurvo_dac.spice layout
 	    signoff sim crossings/crossings.toml $$bench -j 4 --out build/crossings/$$bench \
 	        2>&1 | tee build/crossings_$$bench.log; \
 	done
+
+# the model's transfer at every corner and temperature, trimmed at 27 C; too long for CI,
+# so the table goes into doc/model_record.rst, misses and all
+RECORD_RUNS := $(foreach corner,tt ss_cold ff_hot,$(foreach temp,-40 27 85,$(corner)_$(temp)))
+
+model-record: setup spice/aurvo_dac.spice layout
+	rm -rf build/model_record
+	printf '%s\n' $(RECORD_RUNS) | xargs -P 8 -I{} sh -c 'run={}; \
+	    signoff sim $(CONFIG) model --corner $${run%_*} --at temp=$${run##*_} --samples 0 -j 1 \
+	        --out build/model_record/{} > build/model_record_{}.log 2>&1 || true'
+	python3 scripts/model_record.py
+
+# datasheet figures that the sign-off does not make: supply current at the outer corners and
+# the mid-scale code's sensitivity to vdda and iref
+characterise: setup spice/aurvo_dac.spice layout
+	rm -rf build/characterise
+	signoff sim $(CONFIG) sensitivity --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+	    --out build/characterise/sensitivity
+	signoff sim $(CONFIG) idd --corner ss_cold,ff_hot --samples 0 -j 2 --out build/characterise/idd
+
+# the datasheet's tables and plots from the last sign-off run of $(CONFIG) and characterise
+datasheet: plots
+	python3 scripts/datasheet_figures.py
+
+# datasheet plots from the last sign-off run of $(CONFIG)
+$(VENV)/.matplotlib: $(VENV)/bin/pytest
+	PIP_NO_CACHE_DIR=1 $(VENV)/bin/pip install --quiet matplotlib
+	touch $@
+
+plots: $(VENV)/.matplotlib layout-png
+	$(VENV)/bin/python scripts/datasheet_plots.py
 
 clean:
 	rm -rf build spec

@@ -353,6 +353,77 @@ Unknown check in Icarus
    ``$isunknown`` of a concatenation of known vectors returned 1 in Icarus 13, which failed the
    reset case. The testbench checks each output on its own.
 
+Real-number model
+-----------------
+
+The model bench trims, sweeps the input stage in DC, steps the DAC and ring in one transient,
+fits the model's parameters, runs the model with the counter RTL over a ramp of 2048 windows
+and runs the whole macro in transistors at 0.11, 0.21, 0.31, 0.41, 0.51 and 0.59 V. Each
+figure below comes from ``signoff sim signoff/aurvo.toml model`` at the corner named, with the
+ring and the DAC extracted, before the full sign-off run.
+
+Ring curve from ideal tails
+   The first bench fed the ring's tails from ideal current sources and took the DAC's ratio
+   from the DC sweep with the ring held by en low. The model then read 2.5 to 5.0% fast
+   against the transistors (4.25% at tt, 5.02% at ss_cold, 4.57% at ff_hot). The DAC's legs
+   load each tail node with their drain capacitance and move the tail current while the ring
+   runs, which ideal sources do not. The DAC now sits in the ring curve's transient at the
+   trimmed code, fed from a stepped bench ictl, and each step's tail current is the mean of
+   zero-volt meters over whole periods. The ratio is the line of those tails against ictl, so
+   the DAC's offset of 64 to 103 nA is kept as a parameter. The error fell to 1.40% at tt.
+
+Held-swing law alone
+   A fit of 1/f = 1/(g (I + I_offset)) + 6 t_stage over every point left an S-shaped error of
+   ±1.2 to 1.6%, and the model's INL read 1.85% (tt) and 2.79% (ss_cold) of full scale against
+   0.98% and 1.20% from the 21 points of the full sign-off run's transfer bench. Fitted to the
+   points above 3 uA the law holds within 0.2%. Below them the ring runs slower than the law by
+   a deficit that falls by e for each 0.5 to 0.57 uA of tail, 0.76 MHz at tt at the lowest
+   point, where the loads' PMOS nears cut-off. The bench fits the law to the seven upper points
+   and the deficit to the three lower ones, which leaves 0.45% at most. The INL then reads
+   0.92%, 1.49% and 0.86%.
+
+Floor of the ring
+   Below about 1.8 uA of tail the ring's frequency stops falling near 7.4 MHz (tt), where the
+   poly resistors alone set the load. The ring curve therefore starts at the tail of 0.1 V at
+   the corner and ends 3% above that of 0.6 V, and the model is not used below the span.
+
+Narrow pass device
+   The planted fault draws the V-to-I pass device at a tenth of its width. A DC sweep of the
+   input stage with the DAC as load, on the schematic, shows that the OTA drives the gate 0.13
+   to 0.15 V higher and holds ictl within 0.1% of the healthy stage up to 0.6 V at tt, ss_cold
+   and ff_hot. The loop loses the pass device's headroom only above the span: ictl stops at
+   4.32 uA from 0.7 V at ss_cold, where the healthy stage stops at 4.48 uA from 0.8 V, and at
+   6.28 uA against 6.67 uA from 1.0 V at tt.
+   The fault therefore cannot move the model's linearity, and it stands as a listed miss in
+   signoff/pending. The design was not changed to let it show.
+
+Faults that stop the ring
+   Three slips were tried on the drawn ring as candidates for a second fault that moves the
+   model, at tt. With the delay cell's load resistors at a tenth of their length the ring did
+   not run during the trim. With the delay cell's load resistors left out, or the replica's,
+   the ring gave fewer than four edges in 0.6 us at the tail of 0.1 V. In each case the model
+   bench ended with an error and gave no figure. None of them is kept.
+
+Counter flow
+------------
+
+The counter goes through the kit's stock OpenROAD flow on sky130hd with fout at 150 MHz and clk
+at 1 MHz as asynchronous clocks, CORNERS of slow and fast, and a 5% derate in the SDC, so the
+flow's repair sees it too. Each corner is then timed in its own OpenSTA session on the final
+database with the flow's OpenRCX SPEF, which uses one nominal rule set for both corners.
+
+Synthesis period
+   The flow reads the first -period of the SDC with sed for synthesis, which picked the wrong
+   clock. ABC_CLOCK_PERIOD_IN_PS is set to 6667.
+
+Clock group read twice
+   Reading the SDC again after the clock tree left two unnamed clock groups in the written SDC.
+   The group is named (ring_system).
+
+Flow writes where make starts
+   The extraction step writes a file into the folder that make is started from, which was the
+   flow's own folder. make now starts in the run folder with WORK_HOME under it.
+
 Benches
 -------
 

@@ -56,13 +56,13 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - major
      - en is synchronised by two flip-flops, the first window starts one clk cycle later, and
        valid stays low while en is low.
-     - counter test cases late_enable and enable_drop, convert
-     - both cases pass in Icarus
+     - counter_tb cases late_enable and enable_drop, convert
+     - both cases pass in Icarus (counter_tb, logic_bench 0 failures)
    * - R6
      - Subtracting 128 modulo 1024 turns a count of 97 into 993, which clamps to 255.
      - minor
      - Subtract and clamp in 11-bit signed arithmetic.
-     - counter test case low_clamp, convert at 0.1 V
+     - counter_tb case low_clamp, convert at 0.1 V
      - Code 0 at 0.1 V in the conversion run at every corner. low_clamp passes in Icarus.
    * - R7
      - A DAC ratio equal to the estimated spread leaves no margin, and the search returned 0 or
@@ -82,15 +82,17 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
        ring frequency is 102 MHz, not 100.
      - minor
      - Local gain within ±8% over the unclamped range, counter timed for 110 MHz.
-     - linearity (model, not built yet), transfer
-     - Least local gain 78.2 (ss_cold), 81.9 (tt) and 79.8 MHz/V (ff_hot) over the span. Linearity not measured yet (no model).
+     - linearity (model), transfer, counter_tb case ring_110mhz, counter_flow
+     - Least local gain 78.2 (ss_cold), 81.9 (tt) and 79.8 MHz/V (ff_hot) over the span. INL of the model 0.92% FS (tt), 1.49% (ss_cold), 0.86% (ff_hot). The counter counts 880 edges at 110 MHz and closes timing at 150 MHz.
    * - R10
      - A follower body tied to vdda bends the slope by only 3.5%, too little to move the
        model's INL.
      - minor
      - The planted fault is the V-to-I pass device at a tenth of its width.
-     - the fault's own run against linearity (not built yet)
-     - not built yet
+     - the fault's own run against linearity
+     - Not caught. The V-to-I loop drives the narrow device's gate 0.13 to 0.15 V higher and
+       holds ictl within 0.1% up to 0.6 V at every corner, so the model's INL does not move.
+       It compresses only above 0.65 V at ss_cold. Listed as a miss in signoff/pending.
    * - R11
      - With the trim step at 3.2% of the base leg, ff at 1.62 V trims at code 0 with only 2.4%
        to the upper limit, so a V-to-I offset of +1.7 sigma leaves the part untrimmable. The

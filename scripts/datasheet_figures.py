@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+"""The datasheet's electrical characteristics from the last sign-off run and make characterise."""
+
+import csv
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+SIGNOFF = "sign-off"
+EXTRACTED = "ring and DAC extracted"
+
+
+def rows_of(config):
+    """{row: [(where, value)]} from a sign-off run's values table."""
+    path = BUILD / "signoff" / config / "spec" / "values.csv"
+    if not path.exists():
+        raise SystemExit(f"{path}: no sign-off run of signoff/{config}.toml")
+    found = defaultdict(list)
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            found[record["row"]].append((record["where"], float(record["value"])))
+    return found
+
+
+def logged(path, name):
+    text = path.read_text() if path.exists() else ""
+    match = re.findall(rf"^{name}=(\S+)$", text, re.M)
+    if not match:
+        raise SystemExit(f"{path}: no {name}")
+    return float(match[-1])
+
+
+def corner_figure(spec, bench, corner, name):
+    return logged(spec / bench / corner / "command.log", name)
+
+
+def spread(values, places):
+    values = list(values)
+    return f"{min(values):.{places}f}", f"{max(values):.{places}f}"
+
+
+def main():
+    rows = rows_of("aurvo")
+    dac = rows_of("aurvo_dac")
+    spec = BUILD / "signoff" / "aurvo" / "spec"
+    characterise = BUILD / "characterise"
+
+    def at(row, where):
+        for place, value in rows[row]:
+            if place == where:
+                return value
+        raise SystemExit(f"row {row} has no value at {where}")
+
+    def every(row):
+        if row not in rows:
+            raise SystemExit(f"the sign-off run has no row {row}")
+        return [value for _, value in rows[row]]
+
+    table = []
+
+    def add(quantity, condition, low, typical, high, unit, source):
+        table.append([quantity, condition, low, typical, high, unit, source])
+
+    # supply
+    running = {"tt": at("supply_current", "tt")}
+    idle = {"tt": corner_figure(spec, "idd", "tt", "ivdda_en_low_ua")}
+    for corner in ("ss_cold", "ff_hot"):
+        running[corner] = corner_figure(characterise / "idd" / "spec", "idd", corner, "ivdda_ua")
+        idle[corner] = corner_figure(characterise / "idd" / "spec", "idd", corner,
+                                     "ivdda_en_low_ua")
+    add("vdda current, running", "0.35 V, after trim", *spread(running.values(), 1)[:1],
+        f"{running['tt']:.1f}", spread(running.values(), 1)[1], "uA",
+        f"idd: tt {SIGNOFF}, others characterisation; {EXTRACTED}")
+    add("vdda current, en low", "iref flowing, 0.35 V", spread(idle.values(), 1)[0],
+        f"{idle['tt']:.1f}", spread(idle.values(), 1)[1], "uA",
+        f"idd: tt {SIGNOFF}, others characterisation; {EXTRACTED}")
+
+    # trim
+    trims = every("midscale_after_trim")
+    add("fout at 0.35 V after trim", "27 C, 1.62/1.8/1.98 V, each process", *spread(trims, 2)[:1],
+        f"{at('midscale_after_trim', 'tt temp=27 vdd=1.8'):.2f}", spread(trims, 2)[1], "MHz",
+        f"trim, {SIGNOFF}, {EXTRACTED}")
+    mismatch = (every("midscale_after_trim_mismatch")
+                + every("midscale_after_trim_mismatch_fast_low_supply")
+                + every("midscale_after_trim_mismatch_slow_high_supply"))
+    add("the same with mismatch", "10 samples each: tt, ff 1.62 V, ss 1.98 V",
+        *spread(mismatch, 2)[:1], "", spread(mismatch, 2)[1], "MHz", f"trim, {SIGNOFF}, {EXTRACTED}")
+    codes = [logged(path, "code") for path in sorted((spec / "trim").glob("*/command.log"))]
+    add("trim code", "all trims of the sign-off", f"{min(codes):.0f}",
+        f"{logged(spec / 'trim' / 'tt_temp_27_vdd_1.8' / 'command.log', 'code'):.0f}",
+        f"{max(codes):.0f}", "", f"trim, {SIGNOFF}, {EXTRACTED}")
+    ratios = [value for _, value in dac["dac_ratio_full_scale"]]
+    add("DAC tail ratio, code 31 to code 0", "every corner", *spread(ratios, 3)[:1], "",
+        spread(ratios, 3)[1], "", "dac_ratio, sign-off of the DAC, extracted")
+
+    # transfer
+    gains = every("gain")
+    add("least local gain", "0.1 to 0.6 V after trim", spread(gains, 1)[0],
+        f"{at('gain', 'tt'):.1f}", "", "MHz/V", f"transfer, {SIGNOFF}, {EXTRACTED}")
+    swings = every("swing")
+    add("swing variation", "0.1 to 0.6 V after trim", "", f"{at('swing', 'tt'):.1f}",
+        spread(swings, 1)[1], "%", f"transfer, {SIGNOFF}, {EXTRACTED}")
+    inl = every("linearity")
+    add("INL", "unclamped codes, least-squares line", "", f"{at('linearity', 'tt'):.2f}",
+        spread(inl, 2)[1], "% FS", f"model, {SIGNOFF} (model)")
+    agreement = every("model_agreement")
+    add("model against transistors", "six inputs, 0.11 to 0.59 V", "",
+        f"{at('model_agreement', 'tt'):.2f}", spread(agreement, 2)[1], "%",
+        f"model, {SIGNOFF}, {EXTRACTED}")
+
+    # conversion
+    mid = [at("conversion_midscale", "tt")] + every("conversion_drift")
+    add("code at 0.35 V", "trimmed at 27 C, read at -40/27/85 C", f"{min(mid):.0f}",
+        f"{at('conversion_midscale', 'tt'):.0f}", f"{max(mid):.0f}", "LSB",
+        f"convert, {SIGNOFF}, {EXTRACTED}")
+    add("code span, 0.1 to 0.6 V", "", f"{min(every('conversion_span')):.0f}", "", "", "LSB",
+        f"convert, {SIGNOFF}, {EXTRACTED}")
+    add("code at 1.0 V", "above the span", f"{min(every('conversion_over_range')):.0f}", "", "",
+        "LSB", f"convert, {SIGNOFF}, {EXTRACTED}")
+    sensitivity_supply = [corner_figure(characterise / "sensitivity" / "spec", "sensitivity", corner,
+                                        "code_per_vdda_lsb_per_v") for corner in CORNERS]
+    sensitivity_reference = [corner_figure(characterise / "sensitivity" / "spec", "sensitivity",
+                                           corner, "code_per_iref_lsb_per_pct") for corner in CORNERS]
+    add("code at 0.35 V against vdda", "vdda +-5%, trim held", *spread(sensitivity_supply, 1)[:1],
+        f"{sensitivity_supply[0]:.1f}", spread(sensitivity_supply, 1)[1], "LSB/V",
+        f"sensitivity, characterisation, {EXTRACTED}")
+    add("code at 0.35 V against iref", "iref +-5%, trim held", *spread(sensitivity_reference, 2)[:1],
+        f"{sensitivity_reference[0]:.2f}", spread(sensitivity_reference, 2)[1], "LSB/%",
+        f"sensitivity, characterisation, {EXTRACTED}")
+
+    # start-up and loops
+    add("start-up after en", "0.1 V", spread(every("startup"), 0)[0],
+        f"{at('startup', 'tt vin=0.1'):.0f}", spread(every("startup"), 0)[1], "ns",
+        f"startup, {SIGNOFF}, {EXTRACTED}")
+    add("the same with mismatch", "10 samples at tt", *spread(every("startup_mismatch"), 0)[:1], "",
+        spread(every("startup_mismatch"), 0)[1], "ns", f"startup, {SIGNOFF}, {EXTRACTED}")
+    add("V-to-I loop phase margin", "0.1 and 0.6 V", f"{min(every('stability')):.0f}", "", "",
+        "deg", f"stability, {SIGNOFF}, schematic")
+    add("swing loop phase margin", "0.1 and 0.6 V, the ring as load",
+        f"{min(every('stability_swing')):.0f}", "", "", "deg",
+        f"swing_stability, {SIGNOFF}, {EXTRACTED}")
+    duty = every("converter_duty_min") + every("converter_duty_max")
+    add("fout duty cycle", "lowest ring frequency to 110 MHz", *spread(duty, 1)[:1], "",
+        spread(duty, 1)[1], "%", f"duty, {SIGNOFF}, {EXTRACTED}")
+
+    # counter
+    add("counter routing violations", "stock OpenROAD flow, sky130hd", "",
+        f"{every('logic_routing')[0]:.0f}", "", "", "counter_flow, sign-off")
+    for kind in ("setup", "hold"):
+        slow, fast = every(f"logic_{kind}_slow")[0], every(f"logic_{kind}_fast")[0]
+        add(f"counter {kind} slack", "5% derate, fout at 150 MHz, slow and fast Liberty",
+            f"{min(slow, fast):.2f}", "", "", "ns", "counter_flow, sign-off")
+
+    header = ["quantity", "condition", "min", "typ", "max", "unit", "source"]
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *table)]
+    rule = " ".join("=" * width for width in widths)
+    lines = [".. generated by scripts/datasheet_figures.py (make datasheet) from the last sign-off",
+             "   run and make characterise", "", rule,
+             " ".join(h.ljust(w) for h, w in zip(header, widths)), rule]
+    lines += [" ".join(str(c).ljust(w) for c, w in zip(r, widths)).rstrip() for r in table]
+    lines += [rule, ""]
+    (ROOT / "doc" / "datasheet_figures.rst").write_text("\n".join(lines))
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

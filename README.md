@@ -17,7 +17,9 @@ poly sheet.
 The analog part is the hand-written SPICE subcircuit `aurvo` (spice/aurvo.spice and one file a
 block). The counter is the SystemVerilog module `aurvo_counter` (rtl/aurvo_counter.sv). The
 ring (with its replica) and the trim DAC are drawn by short Magic scripts from the kit's device
-generators and signed off extracted.
+generators and signed off extracted. A real-number SystemVerilog model of the analog part
+(model/aurvo_model.sv) takes its parameters from block runs at each corner and drives the
+counter in Icarus. doc/datasheet.rst is the reference manual of the macro.
 
 ```
           vdda                                                                         vddd
@@ -58,14 +60,21 @@ figures, and doc/design_notes.rst gives their causes and the attempts made on th
 | code span 0.1 to 0.6 V | at least 255 | 255 | every corner | met |
 | code at 1.0 V, above the span | 255 | 255 | every corner | met |
 | converter duty cycle | 40 to 60% | 49.0 to 51.5% | every corner, over the ring's whole range | met |
-| linearity, model agreement, counter bench and flow | | not built yet | | pending |
+| linearity | INL at most 2% FS | 0.92% FS | tt (1.49% ss_cold, 0.86% ff_hot), model | met |
+| model agreement | within 3% | 1.13% | tt (0.61% ss_cold, 1.59% ff_hot), six inputs | met |
+| counter bench | no failure, no unknown output | 0 and 0 | Icarus, counter around the model | met |
+| counter flow | no routing violation, slack at least 0 | 0; setup 1.45 / 4.96 ns, hold 0.63 / 0.16 ns | slow / fast Liberty, 5% derate | met |
 
 The two drawn blocks are signed off on their own by signoff/aurvo_ring.toml and
 signoff/aurvo_dac.toml, each with zero DRC errors in KLayout's deck and Magic's full rules, an
 LVS match, and one row on the block alone: the ring's frequency with every tail at 4 uA
 (19.3 to 23.1 MHz) and the DAC's tail ratio at code 31 (3.20 to 3.25, design ratio 59/18).
 The DAC's planted fault, one unit leg drawn narrow, is caught by its LVS, and the ring's, the
-preset pair left out of the delay cell, by the start-up row.
+preset pair left out of the delay cell, by the start-up row. In signoff/aurvo.toml the
+counter's fault, one bit dropped from the Gray-to-binary conversion, is caught by the counter
+bench. The V-to-I pass device drawn at a tenth of its width is not caught by linearity,
+because the input stage's loop absorbs it over the whole span (design notes, Narrow pass
+device), and it stands in signoff/pending as a listed miss.
 
 ## Set-up
 
@@ -82,8 +91,10 @@ Both need the `signoff` command, which is a required tool of this project: it ru
 at each corner, holds each figure to the specification and gives the verdict. Only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending. The machine also needs ngspice 45 with its Icarus co-simulation library,
-Icarus Verilog, Magic, netgen and KLayout, the sky130A PDK under $PDK_ROOT and Python 3 with
-NumPy. `make setup` makes a virtual environment in build/ with pytest.
+Icarus Verilog, Magic, netgen and KLayout, the sky130A PDK under $PDK_ROOT, OpenROAD, Yosys and
+the OpenROAD flow scripts under $FLOW_HOME for the counter's flow, and Python 3 with NumPy.
+`make setup` makes a virtual environment in build/ with pytest; `make plots` adds matplotlib
+to it.
 
 | command | does |
 |---|---|
@@ -91,9 +102,12 @@ NumPy. `make setup` makes a virtual environment in build/ with pytest.
 | `make trim CORNER=ff_hot` | the production trim |
 | `make layout` | the GDS of the ring and the DAC in build/layout |
 | `make layout-png` | the layout pictures in doc/ |
-| `make test` | measurement, trim and counter tests |
+| `make test` | measurement, model fitting, trim and counter bench tests |
 | `make signoff` | the whole sign-off, every configuration in signoff/ |
 | `make crossings` | each block's shortest bench at the corners beyond the sign-off's, outside CI |
+| `make model-record` | the model's transfer at every corner and temperature into doc/model_record.rst, outside CI |
+| `make characterise` | supply current at the outer corners and the code's sensitivity to vdda and iref, outside CI |
+| `make datasheet` | the datasheet's table and plots from the last sign-off run and `make characterise` |
 | `make pending` | the open items |
 
 ## Run time
@@ -120,11 +134,13 @@ changed, so a mismatch sample is trimmed on its own devices.
 |---|---|
 | spice/ | the blocks and the top subcircuit |
 | rtl/ | the counter |
-| aurvo/ | trim, benches and measurement code in Python |
+| model/ | the real-number model of the analog part |
+| aurvo/ | trim, benches, model fitting and measurement code in Python |
 | layout/ | the Magic scripts of the drawn ring and DAC |
-| benches/ | the loop-gain and block decks and the counter's co-simulation wrapper |
-| scripts/ | the DAC netlist generator and the layout picture script |
+| flow/ | the counter's settings and constraints for the stock OpenROAD flow |
+| benches/ | the loop-gain and block decks, the counter's co-simulation wrapper and the model and counter testbenches |
+| scripts/ | the DAC netlist generator, the layout picture script and the datasheet and model record scripts |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run outside CI |
-| tests/ | pytest tests, the counter testbench and the planted faults |
-| doc/ | design review, design notes and layout pictures |
+| tests/ | pytest tests, their inputs in tests/cases and the planted faults |
+| doc/ | datasheet, design review, design notes, model record and pictures |
