@@ -134,7 +134,7 @@ write bench.raw {' '.join(vectors)}
 
 def chain(setting, code):
     """fout of the whole macro in transistors at the check inputs."""
-    settle, window, start = 0.4e-6, 0.8e-6, 0.3e-6
+    settle, window, start = 1.0e-6, 0.8e-6, 0.3e-6
     span = settle + window
     points = circuit.steps(CHAIN_INPUTS, start + span, span)
     stop = start + len(CHAIN_INPUTS) * span
