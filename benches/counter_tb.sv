@@ -42,14 +42,14 @@ module counter_tb;
         .OFFSET_V           (-2.52e-3),
         .MIRROR_RATIO       (0.5025),
         .ICTL_MAX_A         (9.148e-6),
-        .DAC_M0             (1.5914),
-        .DAC_OFFSET_A       (103e-9),
-        .RING_GAIN_HZ_PER_A (5.5771e12),
-        .RING_OFFSET_A      (-253e-9),
-        .STAGE_DELAY_S      (169.2e-12),
-        .DEFICIT_HZ         (0.464e6),
+        .DAC_M0             (1.5916),
+        .DAC_OFFSET_A       (102e-9),
+        .RING_GAIN_HZ_PER_A (5.5764e12),
+        .RING_OFFSET_A      (-214e-9),
+        .STAGE_DELAY_S      (165.5e-12),
+        .DEFICIT_HZ         (0.649e6),
         .DEFICIT_TAIL_A     (1.788e-6),
-        .DEFICIT_CURRENT_A  (0.492e-6)
+        .DEFICIT_CURRENT_A  (0.610e-6)
     ) fast (
         .vin          (vin),
         .en           (ring_en && fast_ring),

@@ -86,9 +86,9 @@ unless the row says otherwise.
 
 The supply current excludes iref. With en low the tails keep flowing into the preset, so the
 macro draws most of its running current while iref flows. At ff_hot the running current
-(59.6 uA) comes close to the 60 uA that the specification sets at the typical corner. The code
+(59.7 uA) comes close to the 60 uA that the specification sets at the typical corner. The code
 at 0.35 V falls as iref rises, because the ring's swing is a copy of iref across a poly
-resistor, and rises with vdda by 2 to 4 codes for each 0.1 V. The INL is the model's, over a
+resistor, and rises with vdda by 2 to 3.5 codes for each 0.1 V. The INL is the model's, over a
 slow ramp through the counter RTL, and the model agrees with the whole macro in transistors
 within the figure given.
 

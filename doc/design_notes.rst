@@ -27,6 +27,8 @@ Replica load
    alone drops more than vsw, and the loop loses its hold. The lowest cell current in operation
    is estimated at about 1.4 uA (0.1 V input, lowest trim code, offset and keep-alive tail
    included), so the loop keeps control over the span.
+   These sweeps were of the 0.7/1 load. The loads are now 1/1, for the top of the span at ss,
+   1.62 V and 85 °C (see Slow and hot at the low supply).
 
 Partial switching
    With the swing-enhancing pair driven from the stage input, as in the first netlist, the ring
@@ -54,8 +56,9 @@ Compression at the top of the span
    on the schematic gave 71.2, 72.0 and 70.7 MHz/V at tt, ss_cold and ff_hot. Each tail now
    receives 0.45 uA from vdda through a PMOS on vbp ahead of its cell, which makes the frequency
    that the tail does not scale slightly negative. A transfer run with the ring and DAC
-   extracted, before the last preset change, then gave 80.8, 82.2 and 82.5 MHz/V, and the full
-   sign-off run gives 81.9, 78.2 and 79.8 MHz/V. A first attempt used an NMOS on vbn from the
+   extracted, before the last preset change, then gave 80.8, 82.2 and 82.5 MHz/V. A full
+   sign-off run with the 0.7/1 loads gave 81.9, 78.2 and 79.8 MHz/V, and the full sign-off run
+   with the 1/1 loads gives 80.2, 80.7 and 79.0 MHz/V. A first attempt used an NMOS on vbn from the
    tail node to vssa, which adds to the cell current instead of taking from it, and lowered the
    gain to 66 MHz/V at tt on the schematic.
 
@@ -73,7 +76,7 @@ Loop speed
    rose by up to 20% for 0.6 us after a step (0.405 against 0.335 V at ff_hot). With 0.3 pF the
    phase margin fell to 50 degrees at tt, 0.1 V. The amplifier now runs at 2 uA with an
    18 x 18 um MIM (0.65 pF with the wiring). The swing_stability bench gave a unity-gain
-   frequency of 2 to 4 MHz at the time, and the full sign-off run gives 71 to 84 degrees of
+   frequency of 2 to 4 MHz at the time, and the full sign-off run gives 69.5 to 80.6 degrees of
    margin.
 
 Enable coupled into vc
@@ -86,11 +89,11 @@ Ring slow after extraction
    schematic's estimates, and the extracted ring ran about 40% slower at the same tail (19.5
    against 31.9 MHz at 4 uA at tt). The 2.5 um timing MIMs were removed, so the drawn wiring and
    the devices are the timing capacitance, and the DAC diode went from 28 to 18 units, which
-   raises every tail by 1.56. With the preset of the next entry the trim codes are 11 to 13
-   (ff), 16 to 18 (tt) and 21 to 23 (ss) over 1.62 to 1.98 V, and the mismatch samples trim to
-   11 to 25 (the full sign-off run). With the larger tails, the 2 uA swing amplifier, the tail
-   offsets and the new converter the macro draws 54.7 uA at tt (idd bench, the same run), under
-   the 60 uA limit and over the 40 uA stretch.
+   raises every tail by 1.56. With the preset of the next entry and the 1/1 loads the trim
+   codes are 11 to 12 (ff), 16 to 18 (tt) and 20 to 23 (ss) over 1.62 to 1.98 V, and the
+   mismatch samples trim to 11 to 24 (the full sign-off run). With the larger tails, the 2 uA
+   swing amplifier, the tail offsets and the new converter the macro draws 54.8 uA at tt (idd
+   bench, the same run), under the 60 uA limit and over the 40 uA stretch.
 
 Start-up from a switched tail
    With each cell's tail switched off while en was low, the ring started in 253 to 259 ns at
@@ -102,8 +105,8 @@ Start-up from a switched tail
    low, which holds the node at its running level and the ring still. The preset's split sets
    the first period. At l=0.5, 24 against 8, 14 and 18 um gave +14%, +5% and -1% (a 24 um device
    broke the latch-up rule LU.2 in the drawn cell). At l=0.25, 12 against 9, 7 and 6 um gave
-   -12%, -4% and -2% at tt, and 12 against 6 um is kept. The full sign-off run gives 127, 129 and
-   135 ns at tt, ss_cold and ff_hot, and 120 to 140 ns over ten mismatch samples at tt. The
+   -12%, -4% and -2% at tt, and 12 against 6 um is kept. The full sign-off run gives 127, 128 and
+   134 ns at tt, ss_cold and ff_hot, and 123 to 140 ns over ten mismatch samples at tt. The
    attempts that came before are listed under Start-up in the history below.
 
 Delay cell and ring
@@ -290,9 +293,11 @@ Duty bench windows
    With the ring extracted the tails run slower, and the first windows of the duty bench held
    fewer than five periods, so its measures failed. The windows were lengthened. The bench steps
    the tail in separate transients, because the swing loop takes several hundred ns to follow a
-   step within one. In the full sign-off run the drawn ring spans 7.1 to 72.5 MHz at tt, 6.7 to
-   58.8 MHz at ss_cold and 7.6 to 81.8 MHz at ff_hot. Above that a higher tail slows it again,
-   because vc reaches its floor, so the bench never reaches 110 MHz with the ring. Scratch runs
+   step within one. In the full sign-off run the drawn ring spans 7.1 to 97.6 MHz at tt, 6.8 to
+   82.4 MHz at ss_cold and 7.7 to 109.4 MHz at ff_hot for tails of 1.6 to 24 uA. Near the top a
+   higher tail slows it again, because vc reaches its floor (ss_cold falls to 78.6 MHz at
+   24 uA), so the bench does not reach 110 MHz with the ring. With the 0.7/1 loads it spanned
+   7.1 to 72.5, 6.7 to 58.8 and 7.6 to 81.8 MHz. Scratch runs
    with ideal sine inputs gave 47.8 to 53.2% at 5 and 110 MHz at tt, ss_cold, ff_hot, ss at
    1.62 V and 85 C, and ff at 1.98 V and -40 C.
 
@@ -360,7 +365,10 @@ The model bench trims, sweeps the input stage in DC, steps the DAC and ring in o
 fits the model's parameters, runs the model with the counter RTL over a ramp of 2048 windows
 and runs the whole macro in transistors at 0.11, 0.21, 0.31, 0.41, 0.51 and 0.59 V. Each
 figure below comes from ``signoff sim signoff/aurvo.toml model`` at the corner named, with the
-ring and the DAC extracted, before the full sign-off run.
+ring and the DAC extracted and the 0.7/1 loads, unless the full sign-off run is named. The full
+sign-off run gives an INL of 1.16%, 1.79% and 0.96% at tt, ss_cold and ff_hot, against 1.13%,
+1.62% and 0.67% from a line through the 21 points of its transfer bench, and a largest model
+error of 0.65%, 0.87% and 1.13%. The ss_cold figure leaves the least margin to 2%.
 
 Ring curve from ideal tails
    The first bench fed the ring's tails from ideal current sources and took the DAC's ratio
@@ -375,12 +383,22 @@ Ring curve from ideal tails
 Held-swing law alone
    A fit of 1/f = 1/(g (I + I_offset)) + 6 t_stage over every point left an S-shaped error of
    ±1.2 to 1.6%, and the model's INL read 1.85% (tt) and 2.79% (ss_cold) of full scale against
-   0.98% and 1.20% from the 21 points of the full sign-off run's transfer bench. Fitted to the
+   0.98% and 1.20% from the 21 points of the transfer bench in the sign-off run with the 0.7/1
+   loads. Fitted to the
    points above 3 uA the law holds within 0.2%. Below them the ring runs slower than the law by
    a deficit that falls by e for each 0.5 to 0.57 uA of tail, 0.76 MHz at tt at the lowest
    point, where the loads' PMOS nears cut-off. The bench fits the law to the seven upper points
    and the deficit to the three lower ones, which leaves 0.45% at most. The INL then reads
    0.92%, 1.49% and 0.86%.
+
+Settling after an input step
+   The whole-macro run first read each input 0.4 us after its step. At 0.21 V, the step from
+   0.11 V that doubles the tail, the frequency was then 1.7% below its settled value at tt and
+   3.8% below at tt and 85 °C (model bench with --at temp=85, outside the sign-off), and the
+   model seemed to disagree by 3.39% there. Each input is now read 1 us after its step, which
+   brought the largest difference to 0.54% at tt and 0.75% at tt and 85 °C. The slow part of
+   the step response lasts about 1 us, so by an estimate from these figures it moves the
+   count of an 8 us window that starts with such a step by well under one code.
 
 Floor of the ring
    Below about 1.8 uA of tail the ring's frequency stops falling near 7.4 MHz (tt), where the
@@ -452,8 +470,9 @@ fast_hot_low_supply (ff, 1.62 V, 85 C, passives low), slow_hot (ss, 1.62 V, 85 C
 high), sf and fs (1.8 V, 27 C), slow_passives_low (ss devices with res and cap low) and
 fast_passives_high (ff devices with res and cap high), both at 1.8 V and 27 C. The ring and the
 DAC were extracted, and the netlist was the one of the full sign-off run. Every block kept
-working and every row was met. A run of the same benches before the start-up fix had missed
-start-up at every crossing (223 to 358 ns).
+working and every row was met on those benches. A run of the same benches before the start-up
+fix had missed start-up at every crossing (223 to 358 ns). The table is from the design with
+the 1/1 loads. These benches do not reach the top of the span, which the entry below covers.
 
 .. list-table::
    :header-rows: 1
@@ -465,41 +484,56 @@ start-up at every crossing (223 to 358 ns).
      - DAC ratio at code 31
    * - slow_cold
      - 86.0 / 86.6°
-     - 79.0 / 78.1°
-     - 129 ns
+     - 78.2 / 71.9°
+     - 128 ns
      - 3.197
    * - fast_hot_low_supply
      - 79.6 / 76.4°
-     - 75.6 / 87.2°
-     - 132 ns
+     - 74.4 / 80.9°
+     - 135 ns
      - 3.254
    * - slow_hot
      - 81.7 / 80.1°
-     - 75.2 / 93.1°
-     - 121 ns
+     - 74.2 / 82.2°
+     - 120 ns
      - 3.237
    * - sf
      - 83.2 / 82.8°
-     - 69.8 / 84.5°
-     - 128 ns
+     - 68.4 / 78.8°
+     - 131 ns
      - 3.246
    * - fs
      - 81.0 / 78.8°
-     - 73.9 / 80.8°
+     - 72.6 / 77.7°
      - 125 ns
      - 3.220
    * - slow_passives_low
      - 78.1 / 76.4°
-     - 69.2 / 122.6°
+     - 67.5 / 80.8°
      - 126 ns
      - 3.222
    * - fast_passives_high
      - 84.7 / 85.1°
-     - 73.6 / 80.0°
-     - 119 ns
+     - 72.2 / 76.8°
+     - 122 ns
      - 3.242
 
 Every start-up run trimmed first, and every trim found a code within 2% of 32 MHz.
+
+Slow and hot at the low supply
+   The model's record over temperature (make model-record) read INL of 3.47% and 4.25% and a
+   model error of 8.1% and 7.1% at ss and 1.62 V at 27 °C and 85 °C. The shortest benches of
+   the crossings do not reach the top of the span there, so the transfer and conversion benches
+   were run at ss, 1.62 V, 85 °C with passives high (``signoff sim`` with ``--corner ss_cold
+   --at temp=85``). The gain fell to 13.3 MHz/V between 0.575 and 0.6 V, the swing varied by
+   17%, the code span was 250 and 1.0 V read 221. A rerun of the model bench's ring curve with
+   vc saved showed the cause: at a tail of 10.6 uA vc reached 0.054 V, where the swing OTA can
+   pull it no lower, and the replica's drop grew from 0.22 to 0.25 V, so the loop no longer
+   held the swing. The loads of the cells and the replica were 0.7/1 lvt PMOS. At 1/1 vc stays
+   near 0.26 V at 10.6 uA, the transfer there gives 77.0 MHz/V and 3.6%, and the model bench
+   gives 1.04% INL and 0.69% agreement. The case is kept as four rows of the sign-off (gain,
+   swing, code span and the code at 1.0 V at ss, 1.62 V, 85 °C). These scratch runs had the
+   ring and the DAC extracted.
 
 Earlier open rows
 -----------------

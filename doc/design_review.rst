@@ -28,14 +28,14 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - Regulated V-to-I. Matched lvt followers on vin and on the top of R, and an OTA that
        drives an NMOS pass device into R, so the top of R follows vin to within mismatch.
      - transfer and convert at ss_cold and ff_hot, stability
-     - Span 255 at every corner. Gain 78.2 MHz/V at least (ss_cold). Phase margin 76° at least (ff_hot, 0.6 V).
+     - Span 255 at every corner and at ss, 1.62 V, 85 °C. Gain 77.0 MHz/V at least (ss, 1.62 V, 85 °C). Phase margin 76° at least (ff_hot, 0.6 V).
    * - R2
      - The transconductor's 1/gm was left out of the transfer. At ff_hot, 0.1 V, the trimmed
        local gain is 68.6 MHz/V.
      - major
      - Closed by R1, since the loop holds the top of R at vin whatever the pass device's gm.
      - transfer at ff_hot
-     - ff_hot gain 79.8 MHz/V. Loop offset under 0.65 mV (block run of the first netlist).
+     - ff_hot gain 79.0 MHz/V. Loop offset under 0.65 mV (block run of the first netlist).
    * - R3
      - At 0.1 V the DAC gate line charges from about 1.5 uA and takes 0.35 to 4 us before the
        ring can run.
@@ -83,7 +83,7 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - minor
      - Local gain within ±8% over the unclamped range, counter timed for 110 MHz.
      - linearity (model), transfer, counter_tb case ring_110mhz, counter_flow
-     - Least local gain 78.2 (ss_cold), 81.9 (tt) and 79.8 MHz/V (ff_hot) over the span. INL of the model 0.92% FS (tt), 1.49% (ss_cold), 0.86% (ff_hot). The counter counts 880 edges at 110 MHz and closes timing at 150 MHz.
+     - Least local gain 80.2 (tt), 80.7 (ss_cold) and 79.0 MHz/V (ff_hot) over the span. INL of the model 1.16% FS (tt), 1.79% (ss_cold), 0.96% (ff_hot). The counter counts 880 edges at 110 MHz and closes timing at 150 MHz.
    * - R10
      - A follower body tied to vdda bends the slope by only 3.5%, too little to move the
        model's INL.
@@ -111,15 +111,17 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - Loads stay resistive. The load is an lvt PMOS in triode with a poly resistor in parallel,
        vsw is 0.2 V, and an NMOS mirror sinks vc, so the amplifier's output can approach vssa.
      - replica DC sweep (design notes), swing, mismatch rows
-     - Final load at 1.10 to 1.36 times vsw/I from 1.5 to 10 uA at ss_cold and ff_hot (scratch
-       sweep). Swing 5.8% at most (ff_hot). Mismatch trims met.
+     - The 0.7/1 load gave 1.10 to 1.36 times vsw/I from 1.5 to 10 uA at ss_cold and ff_hot
+       (scratch sweep), but at ss, 1.62 V, 85 °C vc reached its floor at 10.6 uA, so the load is
+       now 1/1 (design notes). Swing 6.6% at most (ff_hot), 3.6% at ss, 1.62 V, 85 °C. Mismatch
+       trims met.
    * - R13
      - With a saturated load the replica's gain from vc is about 50, and 60° of margin needs
        about 90 pF on vc.
      - major
      - Closed by R12. With resistive loads 0.65 pF on vc serves.
      - stability_swing at 0.1 and 0.6 V at every corner
-     - 71° at least (tt, 0.1 V), 84° at most.
+     - 69.5° at least (tt, 0.1 V), 80.6° at most.
    * - R14
      - vsw = iref R with a fixed iref puts the poly sheet into the frequency twice, and the
        untrimmed spread (2.09 to 2.29) exceeds the DAC's ratio.
@@ -127,7 +129,7 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - iref is the bandgap voltage across a res_high_po in every bench, so vsw = k iref R_sw is
        sheet-free. The DAC was recentred on the measured spread (18 diode units).
      - midscale_after_trim at nine points, the mismatch rows
-     - Codes 11 to 23 at the nine points and 11 to 25 over the mismatch samples, all within 2%.
+     - Codes 11 to 23 at the nine points and 11 to 24 over the mismatch samples, all within 2%.
    * - R15
      - Nothing in the loop change explains the first netlist's 546 ns start-up at ss_cold.
      - major
@@ -135,21 +137,21 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
        which sat about 80 mV above its running level while the tail was switched off it. The
        tail is no longer switched, and the preset works through that node (design notes).
      - startup at every corner, startup_mismatch
-     - 127 to 135 ns at the three corners, 120 to 140 ns over ten samples at tt.
+     - 127 to 134 ns at the three corners, 123 to 140 ns over ten samples at tt.
    * - R16
      - The replica as first planned left out the keep-alive tail and the swing-enhancing PMOS,
        so the ring's swing would grow by 14% at ff_hot, 0.1 V, against 2% at 0.6 V.
      - major
      - The replica copies the whole low side of a cell, now including the tail offset.
      - swing and gain at every corner, kappa in the design notes
-     - Swing 2.1 to 5.8%. kappa 1.5 to 3.5% over 3 to 8 uA with the offsets included.
+     - Swing 3.6 to 6.6%. kappa 1.5 to 3.5% over 3 to 8 uA with the offsets included (0.7/1 loads, design notes).
    * - R17
      - The loop's replica, amplifier and reference take the macro over the 40 uA stretch.
      - minor
      - The stretch is sought in the input stage and the converter. The current with en low is a
        datasheet figure.
      - supply_current and its stretch row
-     - 54.7 uA at tt, under 60 uA. The stretch of 40 uA is missed.
+     - 54.8 uA at tt, under 60 uA. The stretch of 40 uA is missed.
    * - R18
      - The first converter's low pulse shrank to 3.2 ns at 45 to 55 MHz, so an input above the
        span could stop fout and read low.
@@ -157,8 +159,8 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - A converter that drives its gain node with equal mirrored currents both ways. A
        conversion window at 1.0 V must read 255.
      - converter_duty_min and _max, conversion_over_range
-     - Duty 49.0 to 51.5% over the drawn ring's range (up to 58.8 to 81.8 MHz). Code 255 at
-       1.0 V at every corner.
+     - Duty 48.6 to 51.5% over the drawn ring's range (up to 82.4 to 109.4 MHz). Code 255 at
+       1.0 V at every corner and at ss, 1.62 V, 85 °C.
    * - R19
      - The first input pair entered moderate inversion at the top of the span, and the
        swing-enhancing PMOS hardly conducted at a swing of 0.15 to 0.2 V.
@@ -167,5 +169,5 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
        and completes each transition. What the swing-enhancing pair and the self-excited devices
        contribute is measured.
      - gain at every corner, the design notes
-     - Gain 78.2 to 81.9 MHz/V at its least. Without the swing-enhancing PMOS the ring runs 7% faster, and
+     - Gain 79.0 to 80.7 MHz/V at its least. Without the swing-enhancing PMOS the ring runs 7% faster, and
        without the self-excited devices 10% faster, at 3 uA at tt.

@@ -10,16 +10,16 @@ module aurvo_model #(
     parameter real COMPRESSION_ORDER  = 40.0,
 
     // trim dac
-    parameter real DAC_M0             = 1.5721,
+    parameter real DAC_M0             = 1.5722,
     parameter real DAC_OFFSET_A       = 91e-9,
 
     // ring
-    parameter real RING_GAIN_HZ_PER_A = 5.4695e12,
-    parameter real RING_OFFSET_A      = -142e-9,
-    parameter real STAGE_DELAY_S      = 178.5e-12,
-    parameter real DEFICIT_HZ         = 0.764e6,
+    parameter real RING_GAIN_HZ_PER_A = 5.5543e12,
+    parameter real RING_OFFSET_A      = -122e-9,
+    parameter real STAGE_DELAY_S      = 202.0e-12,
+    parameter real DEFICIT_HZ         = 0.996e6,
     parameter real DEFICIT_TAIL_A     = 1.836e-6,
-    parameter real DEFICIT_CURRENT_A  = 0.495e-6
+    parameter real DEFICIT_CURRENT_A  = 0.553e-6
 ) (
     input  real        vin,
     input  logic       en,

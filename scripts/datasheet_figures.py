@@ -138,10 +138,10 @@ def main():
         f"startup, {SIGNOFF}, {EXTRACTED}")
     add("the same with mismatch", "10 samples at tt", *spread(every("startup_mismatch"), 0)[:1], "",
         spread(every("startup_mismatch"), 0)[1], "ns", f"startup, {SIGNOFF}, {EXTRACTED}")
-    add("V-to-I loop phase margin", "0.1 and 0.6 V", f"{min(every('stability')):.0f}", "", "",
+    add("V-to-I loop phase margin", "0.1 and 0.6 V", f"{min(every('stability')):.1f}", "", "",
         "deg", f"stability, {SIGNOFF}, schematic")
     add("swing loop phase margin", "0.1 and 0.6 V, the ring as load",
-        f"{min(every('stability_swing')):.0f}", "", "", "deg",
+        f"{min(every('stability_swing')):.1f}", "", "", "deg",
         f"swing_stability, {SIGNOFF}, {EXTRACTED}")
     duty = every("converter_duty_min") + every("converter_duty_max")
     add("fout duty cycle", "lowest ring frequency to 110 MHz", *spread(duty, 1)[:1], "",

@@ -9,8 +9,8 @@ xmn_inn outp inn tail vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.3
 * The replica sets vc so that the whole tail drops vsw across one side. The poly resistor
 * carries most of the lowest tail and keeps the load linear where the pmos alone would
 * leave triode, so the swing holds over the span.
-xmp_lp outp vc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.7 l=1 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmp_ln outn vc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.7 l=1 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmp_lp outp vc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; vc stays near 0.26 V at 10.6 uA, ss 1.62 V 85 C
+xmp_ln outn vc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr_lp outp vdda vssa sky130_fd_pr__res_high_po_0p35 l=190 ; about 200 kOhm
 xr_ln outn vdda vssa sky130_fd_pr__res_high_po_0p35 l=190
 

@@ -45,23 +45,23 @@ figures, and doc/design_notes.rst gives their causes and the attempts made on th
 
 | row | limit | figure | corner | state |
 |---|---|---|---|---|
-| supply current | at most 60 uA (stretch 40 uA) | 54.7 uA | tt | met (stretch missed) |
-| mid-scale after trim | 31.36 to 32.64 MHz | 31.68 to 32.18 MHz | nine process and supply points at 27 C | met |
-| the same, mismatch | 31.36 to 32.64 MHz | 31.55 to 32.34 MHz | 10 samples each at tt, ff at 1.62 V, ss at 1.98 V | met |
-| gain | at least 70 MHz/V | 81.9 MHz/V | tt (78.2 ss_cold, 79.8 ff_hot) | met |
-| swing variation | under 15% | 2.1% | tt (4.9% ss_cold, 5.8% ff_hot) | met |
-| start-up at 0.1 V | at most 200 ns | 127 ns | tt (129 ns ss_cold, 135 ns ff_hot) | met |
-| start-up, mismatch | at most 200 ns | 120 to 140 ns | 10 samples at tt | met |
+| supply current | at most 60 uA (stretch 40 uA) | 54.8 uA | tt | met (stretch missed) |
+| mid-scale after trim | 31.36 to 32.64 MHz | 31.79 to 32.37 MHz | nine process and supply points at 27 C | met |
+| the same, mismatch | 31.36 to 32.64 MHz | 31.61 to 32.48 MHz | 10 samples each at tt, ff at 1.62 V, ss at 1.98 V | met |
+| gain | at least 70 MHz/V | 80.2 MHz/V | tt (80.7 ss_cold, 79.0 ff_hot, 77.0 ss at 1.62 V and 85 C) | met |
+| swing variation | under 15% | 3.6% | tt (6.3% ss_cold, 6.6% ff_hot, 3.6% ss at 1.62 V and 85 C) | met |
+| start-up at 0.1 V | at most 200 ns | 127 ns | tt (128 ns ss_cold, 134 ns ff_hot) | met |
+| start-up, mismatch | at most 200 ns | 123 to 140 ns | 10 samples at tt | met |
 | V-to-I phase margin | at least 60° | 81° | tt (76° at least, ff_hot) | met |
-| swing loop phase margin | at least 60° | 71° | tt at 0.1 V (72° ff_hot, 78° ss_cold) | met |
-| swing loop from either rail of vc | within 2% | 0.33% | tt (1.10% at most, ff_hot) | met |
-| code at 0.35 V | 122 to 134 | 126 | tt | met |
-| code at 0.35 V over temperature | 108 to 148 | 126 (ss_cold), 119 (ff_hot) | trimmed at 27 C | met |
-| code span 0.1 to 0.6 V | at least 255 | 255 | every corner | met |
-| code at 1.0 V, above the span | 255 | 255 | every corner | met |
-| converter duty cycle | 40 to 60% | 49.0 to 51.5% | every corner, over the ring's whole range | met |
-| linearity | INL at most 2% FS | 0.92% FS | tt (1.49% ss_cold, 0.86% ff_hot), model | met |
-| model agreement | within 3% | 1.13% | tt (0.61% ss_cold, 1.59% ff_hot), six inputs | met |
+| swing loop phase margin | at least 60° | 69.5° | least of the three corners at 0.1 and 0.6 V | met |
+| swing loop from either rail of vc | within 2% | 0.69% | tt (1.57% at most, ff_hot) | met |
+| code at 0.35 V | 122 to 134 | 130 | tt | met |
+| code at 0.35 V over temperature | 108 to 148 | 133 (ss_cold), 121 (ff_hot) | trimmed at 27 C | met |
+| code span 0.1 to 0.6 V | at least 255 | 255 | every corner, and ss at 1.62 V and 85 C | met |
+| code at 1.0 V, above the span | 255 | 255 | every corner, and ss at 1.62 V and 85 C | met |
+| converter duty cycle | 40 to 60% | 48.6 to 51.5% | every corner, over the ring's whole range | met |
+| linearity | INL at most 2% FS | 1.16% FS | tt (1.79% ss_cold, 0.96% ff_hot), model | met |
+| model agreement | within 3% | 0.65% | tt (0.87% ss_cold, 1.13% ff_hot), six inputs | met |
 | counter bench | no failure, no unknown output | 0 and 0 | Icarus, counter around the model | met |
 | counter flow | no routing violation, slack at least 0 | 0; setup 1.45 / 4.96 ns, hold 0.63 / 0.16 ns | slow / fast Liberty, 5% derate | met |
 
