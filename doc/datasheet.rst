@@ -92,6 +92,11 @@ resistor, and rises with vdda by 2 to 3.5 codes for each 0.1 V. The INL is the m
 slow ramp through the counter RTL, and the model agrees with the whole macro in transistors
 within the figure given.
 
+The model's record (doc/model_record.rst, ``make model-record``) repeats the model bench at
+-40, 27 and 85 °C at each process and supply corner, trimmed at 27 °C. Over those nine points
+the code at 0.35 V lies between 120.7 and 133.2, the INL between 0.96% and 1.79% of full
+scale, and the model agrees with the transistors within 2.07%.
+
 Timing
 ------
 

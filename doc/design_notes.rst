@@ -533,7 +533,8 @@ Slow and hot at the low supply
    near 0.26 V at 10.6 uA, the transfer there gives 77.0 MHz/V and 3.6%, and the model bench
    gives 1.04% INL and 0.69% agreement. The case is kept as four rows of the sign-off (gain,
    swing, code span and the code at 1.0 V at ss, 1.62 V, 85 °C). These scratch runs had the
-   ring and the DAC extracted.
+   ring and the DAC extracted. With the 1/1 loads make model-record meets linearity, model
+   agreement and the drift band at all nine process and temperature points (doc/model_record.rst).
 
 Earlier open rows
 -----------------

@@ -76,7 +76,7 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - major
      - Per-run budgets (trim step 10 s, transfer as one stepped transient, convert 180 s).
      - CI wall time
-     - CI 1061 and 1105 s wall on 8 cores in two clean-clone runs. Trim step 5 to 6 s. Conversion 756 to 833 s a corner, over its 180 s budget.
+     - CI 1890 s wall on 8 cores in a clean-clone run, over the 30 minutes aimed at. Trim step 5 to 6 s. Model bench 225 to 241 s a corner. Conversion 676 to 793 s a corner, over its 180 s budget.
    * - R9
      - INL is δ/6 of the range for a linear gain error, so ±12% gives 2.0% FS. The highest
        ring frequency is 102 MHz, not 100.

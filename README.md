@@ -65,6 +65,9 @@ figures, and doc/design_notes.rst gives their causes and the attempts made on th
 | counter bench | no failure, no unknown output | 0 and 0 | Icarus, counter around the model | met |
 | counter flow | no routing violation, slack at least 0 | 0; setup 1.45 / 4.96 ns, hold 0.63 / 0.16 ns | slow / fast Liberty, 5% derate | met |
 
+The model's record over temperature (doc/model_record.rst, `make model-record`, outside CI)
+meets linearity, model agreement and the drift band at -40, 27 and 85 °C at each corner.
+
 The two drawn blocks are signed off on their own by signoff/aurvo_ring.toml and
 signoff/aurvo_dac.toml, each with zero DRC errors in KLayout's deck and Magic's full rules, an
 LVS match, and one row on the block alone: the ring's frequency with every tail at 4 uA
@@ -112,11 +115,12 @@ to it.
 
 ## Run time
 
-`.ci/run` took 1061 and 1105 s of wall time in two runs from clean clones on 8 cores, almost all of it in
-`signoff run signoff/aurvo.toml` (964 to 1008 s for the specification rows, 68 to 70 s for the planted
-fault). The drawn blocks' configurations take under 15 s each. The longest bench is the
-conversion, 756 to 833 s a corner on one thread (trim included), which is over its budget of
-180 s. A trim step takes 5 to 6 s.
+`.ci/run` took 1890 s of wall time from a clean clone on 8 cores, a little over the 30 minutes
+aimed at. Almost all of it is `signoff run signoff/aurvo.toml`: 1405 s for the specification
+rows and 459 s for the three planted faults. The drawn blocks' configurations take under 15 s
+each. The longest bench is the conversion, 676 to 793 s a corner on one thread (trim included),
+which is over its budget of 180 s. The model bench takes 225 to 241 s a corner, within its
+budget of 300 s, and a trim step takes 5 to 6 s.
 
 ## Production trim
 
