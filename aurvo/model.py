@@ -28,10 +28,8 @@ def _pass_current(name):
 
 
 def block_sweep(setting, code):
-    """ictl and the stage tails against vin, with the ring held by en low."""
-    meters = "\n".join(f"vmeter_{stage} tail_{stage} ring_{stage} 0" for stage in STAGES)
-    vectors = (["i(vmeter_ictl)", "v(xinput.top)"] + [f"i(vmeter_{stage})" for stage in STAGES]
-               + [_pass_current(name) for name in PASS_DEVICES])
+    """ictl against vin into the dac at the trimmed code, with the ring held by en low."""
+    vectors = ["i(vmeter_ictl)", "v(xinput.top)"] + [_pass_current(name) for name in PASS_DEVICES]
     text = f"""aurvo block curves
 {circuit.header_at(setting, setting.temp)}
 .include {setting.netlist}
@@ -46,8 +44,7 @@ xbias vdda 0 iref vbp aurvo_bias
 xinput vdda 0 vin vbp iref ictl aurvo_input
 vmeter_ictl ictl ictl_dac 0
 xdac 0 ictl_dac trim4 trim3 trim2 trim1 trim0 tail_a tail_b tail_c tail_r aurvo_dac
-{meters}
-xring vdda 0 en vbp iref ring_a ring_b ring_c tail_r outp outn aurvo_ring
+xring vdda 0 en vbp iref tail_a tail_b tail_c tail_r outp outn aurvo_ring
 xd2c vdda 0 en iref outp outn fout aurvo_d2c
 
 .control
@@ -69,8 +66,7 @@ write bench.raw {' '.join(vectors)}
     return {"vin": vin,
             "ictl": waves["i(vmeter_ictl)"],
             "top": waves["v(xinput.top)"],
-            "pass": passing,
-            "tail": -np.mean([waves[f"i(vmeter_{stage})"] for stage in STAGES], axis=0)}
+            "pass": passing}
 
 
 def ring_curve(setting, code, controls):
@@ -216,7 +212,7 @@ def write_csv(path, header, rows):
 def model(setting):
     code = bench.trimmed(setting)
 
-    # input stage and dac
+    # input stage
     sweep = block_sweep(setting, code)
     vin = sweep["vin"]
     inside = (vin >= SPAN[0] - 1e-9) & (vin <= SPAN[1] + 1e-9)
