@@ -94,8 +94,8 @@ within the figure given.
 
 The model's record (doc/model_record.rst, ``make model-record``) repeats the model bench at
 -40, 27 and 85 °C at each process and supply corner, trimmed at 27 °C. Over those nine points
-the code at 0.35 V lies between 120.7 and 133.2, the INL between 0.96% and 1.79% of full
-scale, and the model agrees with the transistors within 2.07%.
+the code at 0.35 V lies between 120.5 and 133.2, the INL between 0.89% and 1.78% of full
+scale, and the model agrees with the transistors within 1.96%.
 
 Timing
 ------
@@ -129,7 +129,7 @@ bit for unknown values in reset.
 
 The counter's flow (counter_flow, the kit's stock OpenROAD flow on sky130hd) routes with no
 violation and closes with positive setup and hold slack at the slow (ss, 100 °C, 1.60 V) and
-fast (ff, -40 °C, 1.95 V) Liberty corners with a 5% derate; its figures are in the
+fast (ff, -40 °C, 1.95 V) Liberty corners with a 5% derate. Its figures are in the
 electrical characteristics.
 
 Production trim

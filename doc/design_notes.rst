@@ -366,9 +366,9 @@ fits the model's parameters, runs the model with the counter RTL over a ramp of 
 and runs the whole macro in transistors at 0.11, 0.21, 0.31, 0.41, 0.51 and 0.59 V. Each
 figure below comes from ``signoff sim signoff/aurvo.toml model`` at the corner named, with the
 ring and the DAC extracted and the 0.7/1 loads, unless the full sign-off run is named. The full
-sign-off run gives an INL of 1.16%, 1.79% and 0.96% at tt, ss_cold and ff_hot, against 1.13%,
+sign-off run gives an INL of 1.13%, 1.78% and 0.89% at tt, ss_cold and ff_hot, against 1.13%,
 1.62% and 0.67% from a line through the 21 points of its transfer bench, and a largest model
-error of 0.65%, 0.87% and 1.13%. The ss_cold figure leaves the least margin to 2%.
+error of 0.66%, 0.86% and 1.13%. The ss_cold figure leaves the least margin to 2%.
 
 Ring curve from ideal tails
    The first bench fed the ring's tails from ideal current sources and took the DAC's ratio

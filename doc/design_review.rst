@@ -76,14 +76,14 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - major
      - Per-run budgets (trim step 10 s, transfer as one stepped transient, convert 180 s).
      - CI wall time
-     - CI 1890 s wall on 8 cores in a clean-clone run, over the 30 minutes aimed at. Trim step 5 to 6 s. Model bench 225 to 241 s a corner. Conversion 676 to 793 s a corner, over its 180 s budget.
+     - CI 1913 s wall on 8 cores in a clean-clone run, over the 30 minutes aimed at. Trim step 5 to 6 s. Model bench 217 to 233 s a corner. Conversion 679 to 804 s a corner, over its 180 s budget.
    * - R9
      - INL is δ/6 of the range for a linear gain error, so ±12% gives 2.0% FS. The highest
        ring frequency is 102 MHz, not 100.
      - minor
      - Local gain within ±8% over the unclamped range, counter timed for 110 MHz.
      - linearity (model), transfer, counter_tb case ring_110mhz, counter_flow
-     - Least local gain 80.2 (tt), 80.7 (ss_cold) and 79.0 MHz/V (ff_hot) over the span. INL of the model 1.16% FS (tt), 1.79% (ss_cold), 0.96% (ff_hot). The counter counts 880 edges at 110 MHz and closes timing at 150 MHz.
+     - Least local gain 80.2 (tt), 80.7 (ss_cold) and 79.0 MHz/V (ff_hot) over the span. INL of the model 1.13% FS (tt), 1.78% (ss_cold), 0.89% (ff_hot). The counter counts 880 edges at 110 MHz and closes timing at 150 MHz.
    * - R10
      - A follower body tied to vdda bends the slope by only 3.5%, too little to move the
        model's INL.

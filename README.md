@@ -60,8 +60,8 @@ figures, and doc/design_notes.rst gives their causes and the attempts made on th
 | code span 0.1 to 0.6 V | at least 255 | 255 | every corner, and ss at 1.62 V and 85 C | met |
 | code at 1.0 V, above the span | 255 | 255 | every corner, and ss at 1.62 V and 85 C | met |
 | converter duty cycle | 40 to 60% | 48.6 to 51.5% | every corner, over the ring's whole range | met |
-| linearity | INL at most 2% FS | 1.16% FS | tt (1.79% ss_cold, 0.96% ff_hot), model | met |
-| model agreement | within 3% | 0.65% | tt (0.87% ss_cold, 1.13% ff_hot), six inputs | met |
+| linearity | INL at most 2% FS | 1.13% FS | tt (1.78% ss_cold, 0.89% ff_hot), model | met |
+| model agreement | within 3% | 0.66% | tt (0.86% ss_cold, 1.13% ff_hot), six inputs | met |
 | counter bench | no failure, no unknown output | 0 and 0 | Icarus, counter around the model | met |
 | counter flow | no routing violation, slack at least 0 | 0; setup 1.45 / 4.96 ns, hold 0.63 / 0.16 ns | slow / fast Liberty, 5% derate | met |
 
@@ -115,11 +115,11 @@ to it.
 
 ## Run time
 
-`.ci/run` took 1890 s of wall time from a clean clone on 8 cores, a little over the 30 minutes
-aimed at. Almost all of it is `signoff run signoff/aurvo.toml`: 1405 s for the specification
-rows and 459 s for the three planted faults. The drawn blocks' configurations take under 15 s
-each. The longest bench is the conversion, 676 to 793 s a corner on one thread (trim included),
-which is over its budget of 180 s. The model bench takes 225 to 241 s a corner, within its
+`.ci/run` took 1913 s of wall time from a clean clone on 8 cores, a little over the 30 minutes
+aimed at. Almost all of it is `signoff run signoff/aurvo.toml`: 1432 s for the specification
+rows and 444 s for the three planted faults. The drawn blocks' configurations take under 15 s
+each. The longest bench is the conversion, 679 to 804 s a corner on one thread (trim included),
+which is over its budget of 180 s. The model bench takes 217 to 233 s a corner, within its
 budget of 300 s, and a trim step takes 5 to 6 s.
 
 ## Production trim
