@@ -64,7 +64,8 @@ vdda, vddd                       1.62 to 1.98 V
 temperature                      -40 to 85 °C
 iref                             2 uA typical  1.2 V across 602 um of res_high_po_0p35
 vin                              0.1 to 0.6 V  code 0 below 0.17 to 0.18 V, code 255
-                                               above 0.54 to 0.55 V (model)
+                                               above 0.53 to 0.55 V (model bench,
+                                               sign-off, three corners)
 clk                              1 MHz
 trim code                        0 to 31       set once per part by the production trim
 ================================ ============= ========================================

@@ -354,6 +354,13 @@ Edges counted twice
    between them, and the logic counted both 0 to x and x to 1 as rising edges. Both thresholds
    are at half the supply.
 
+Mid-scale case of the counter bench
+   The counter bench first set 0.35 V and asked for code 128 +-1. With the model's typical
+   parameters the trimmed ring runs at 31.7 MHz there, as the transistors do (code 126 in the
+   conversion bench at the time), so the case failed on the trim's own 2% and not on the
+   counter. The mid-scale cases now search the input that gives 32 MHz in the model and ask for
+   128 +-1 there.
+
 Unknown check in Icarus
    ``$isunknown`` of a concatenation of known vectors returned 1 in Icarus 13, which failed the
    reset case. The testbench checks each output on its own.
@@ -384,8 +391,7 @@ Held-swing law alone
    A fit of 1/f = 1/(g (I + I_offset)) + 6 t_stage over every point left an S-shaped error of
    ±1.2 to 1.6%, and the model's INL read 1.85% (tt) and 2.79% (ss_cold) of full scale against
    0.98% and 1.20% from the 21 points of the transfer bench in the sign-off run with the 0.7/1
-   loads. Fitted to the
-   points above 3 uA the law holds within 0.2%. Below them the ring runs slower than the law by
+   loads. Fitted to the points above 3 uA the law holds within 0.2%. Below them the ring runs slower than the law by
    a deficit that falls by e for each 0.5 to 0.57 uA of tail, 0.76 MHz at tt at the lowest
    point, where the loads' PMOS nears cut-off. The bench fits the law to the seven upper points
    and the deficit to the three lower ones, which leaves 0.45% at most. The INL then reads
@@ -402,12 +408,13 @@ Settling after an input step
 
 Floor of the ring
    Below about 1.8 uA of tail the ring's frequency stops falling near 7.4 MHz (tt), where the
-   poly resistors alone set the load. The ring curve therefore starts at the tail of 0.1 V at
+   poly resistors alone set the load. This is from a scratch run of the extracted ring with the
+   0.7/1 loads, its tails fed from ideal current sources. The ring curve therefore starts at the tail of 0.1 V at
    the corner and ends 3% above that of 0.6 V, and the model is not used below the span.
 
 Narrow pass device
-   The planted fault draws the V-to-I pass device at a tenth of its width. A DC sweep of the
-   input stage with the DAC as load, on the schematic, shows that the OTA drives the gate 0.13
+   The planted fault draws the V-to-I pass device at a tenth of its width. A scratch DC sweep
+   of the input stage (schematic) into the extracted DAC, its tails held at 0.6 V, shows that the OTA drives the gate 0.13
    to 0.15 V higher and holds ictl within 0.1% of the healthy stage up to 0.6 V at tt, ss_cold
    and ff_hot. The loop loses the pass device's headroom only above the span: ictl stops at
    4.32 uA from 0.7 V at ss_cold, where the healthy stage stops at 4.48 uA from 0.8 V, and at
