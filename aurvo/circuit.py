@@ -104,16 +104,30 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
 
 
+def logic_wave(edges, edge=0.2e-9):
+    """PWL of a logic level that starts low and toggles at each time in edges."""
+    if not edges:
+        return "0"
+    points, level = [(0, 0)], 0
+    for time in edges:
+        points += [(time, "{vdd}" if level else 0), (time + edge, 0 if level else "{vdd}")]
+        level = 1 - level
+    return pwl(points)
+
+
 def deck(setting, temp, code, vin_points, en_rise, stop, save, step=None, extra="",
-         reference=REFERENCE_LINES):
+         reference=REFERENCE_LINES, en_edges=None, pd_edges=None):
     """A transient deck of the whole macro, writing the saved vectors to bench.raw.
 
+    With nothing to save the deck has no control section, for a Session to run.
+
     vin_points is a PWL list of (time, volts) for the source behind 10 kOhm.
-    en rises at en_rise with a 0.2 ns edge into a kit buffer.
+    en rises at en_rise with a 0.2 ns edge into a kit buffer; en_edges and pd_edges give
+    every toggle of en and pd instead, from low at time zero.
     """
     step = step or stop / 2000
-    edge = 0.2e-9
-    en_wave = pwl([(0, 0), (en_rise, 0), (en_rise + edge, "{vdd}")]) if en_rise is not None else "0"
+    if en_edges is None:
+        en_edges = [en_rise] if en_rise is not None else []
     return f"""aurvo bench
 {header_at(setting, temp)}
 .include {setting.netlist}
@@ -130,27 +144,36 @@ vinput vin_source 0 {pwl(vin_points)}
 rsource vin_source vin 10k
 
 * en from a logic driver
-venable en_drive 0 {en_wave}
+venable en_drive 0 {logic_wave(en_edges)}
 xendriver en_drive 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+
+* power-down from a logic driver
+vpowerdown pd_drive 0 {logic_wave(pd_edges or [])}
+xpddriver pd_drive 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
 
 * trim pins
 {trim_sources(code)}
 
-xdut vdda 0 vin iref en trim4 trim3 trim2 trim1 trim0 fout aurvo
+xdut vdda 0 vin iref pd en trim4 trim3 trim2 trim1 trim0 fout aurvo
 
 * counter clock pin
 xclock fout 0 0 vddd vddd fbuf sky130_fd_sc_hd__clkbuf_1
 cwire fout 0 {FOUT_WIRE_F:g}
 {extra}
+* klu is about an eighth faster than the default solver on this circuit, with equal results
+.option klu
 .tran {step:.4g} {stop:.6g}
-.control
+{CONTROL.format(save=' '.join(save)) if save else ''}.end
+"""
+
+
+CONTROL = """.control
 set num_threads=1
 set filetype=binary
-save {' '.join(save)}
+save {save}
 run
-write bench.raw {' '.join(save)}
+write bench.raw {save}
 .endc
-.end
 """
 
 

@@ -38,13 +38,14 @@ vsupply vdda 0 {{vdd}}
 {circuit.REFERENCE_LINES}
 vinput vin 0 {MID}
 venable en 0 0
+vpd pd 0 0
 {circuit.trim_sources(code)}
 
-xbias vdda 0 iref vbp aurvo_bias
-xinput vdda 0 vin vbp iref ictl aurvo_input
+xbias vdda 0 pd iref vbp aurvo_bias
+xinput vdda 0 pd vin vbp iref ictl aurvo_input
 vmeter_ictl ictl ictl_dac 0
 xdac 0 ictl_dac trim4 trim3 trim2 trim1 trim0 tail_a tail_b tail_c tail_r aurvo_dac
-xring vdda 0 en vbp iref tail_a tail_b tail_c tail_r outp outn aurvo_ring
+xring vdda 0 pd en vbp iref tail_a tail_b tail_c tail_r outp outn aurvo_ring
 xd2c vdda 0 en iref outp outn fout aurvo_d2c
 
 .control
@@ -90,14 +91,15 @@ vsupply vdda 0 {{vdd}}
 vlogic vddd 0 {{vdd}}
 {circuit.REFERENCE_LINES}
 venable en_drive 0 pwl(0 0 0.1u 0 0.1002u {{vdd}})
+vpd pd 0 0
 xendriver en_drive 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 {circuit.trim_sources(code)}
 icontrol vdda ictl {circuit.pwl(points)}
 
-xbias vdda 0 iref vbp aurvo_bias
+xbias vdda 0 pd iref vbp aurvo_bias
 xdac 0 ictl trim4 trim3 trim2 trim1 trim0 tail_a tail_b tail_c tail_r aurvo_dac
 {meters}
-xring vdda 0 en vbp iref ring_a ring_b ring_c tail_r outp outn aurvo_ring
+xring vdda 0 pd en vbp iref ring_a ring_b ring_c tail_r outp outn aurvo_ring
 xd2c vdda 0 en iref outp outn fout aurvo_d2c
 xclock fout 0 0 vddd vddd fbuf sky130_fd_sc_hd__clkbuf_1
 cwire fout 0 {circuit.FOUT_WIRE_F:g}

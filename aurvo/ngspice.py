@@ -1,5 +1,7 @@
 """Running ngspice decks and reading what they write."""
 
+import ctypes
+import ctypes.util
 import os
 import re
 import subprocess
@@ -87,3 +89,90 @@ def read_raw(path):
         raise SimulationError(f"{path}: {values.size} values, {count * points} expected")
     values = values.reshape(points, count)
     return {name: values[:, i].copy() for i, name in enumerate(names)}
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [("v_name", ctypes.c_char_p), ("v_type", ctypes.c_int), ("v_flags", ctypes.c_short),
+                ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p),
+                ("v_length", ctypes.c_int)]
+
+
+_PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
+                         ctypes.c_void_p)
+_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+class Session:
+    """One circuit held in the ngspice shared library, for runs that differ only in source values.
+
+    Loading the kit's models takes several seconds a deck, so a search that reruns one
+    circuit loads it once. Each transient replaces the last, and its output is checked as a
+    batch log is. One session a process: the library keeps a single circuit.
+    """
+
+    _library = None
+
+    def __init__(self, deck_text, folder, name):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / f"{name}.sp").write_text(deck_text)
+        self.log_path = self.folder / f"{name}.log"
+        self.lines = []
+        self.exited = None
+        if Session._library is None:
+            found = ctypes.util.find_library("ngspice")
+            if not found:
+                raise SimulationError("the ngspice shared library is not installed")
+            os.environ["OMP_NUM_THREADS"] = "1"
+            Session._library = ctypes.CDLL(found)
+            Session._library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.library = Session._library
+        # the callbacks must outlive the session
+        self._callbacks = (_PRINT(self._print), _PRINT(lambda *_: 0), _EXIT(self._exit),
+                           _RUNNING(lambda *_: 0))
+        printer, status, exiting, running = self._callbacks
+        self.library.ngSpice_Init(printer, status, exiting, None, None, running, None)
+        self.command("set num_threads=1")
+        lines = [line.encode() for line in deck_text.splitlines() if line.strip()]
+        array = (ctypes.c_char_p * (len(lines) + 1))(*lines, None)
+        self._check(self.library.ngSpice_Circ(array), "loading the circuit")
+
+    def _print(self, text, _id, _data):
+        line = text.decode(errors="replace")
+        for prefix in ("stdout ", "stderr "):
+            if line.startswith(prefix):
+                line = line[len(prefix):]
+        self.lines.append(line)
+        return 0
+
+    def _exit(self, status, _unload, _quit, _id, _data):
+        self.exited = status
+        return 0
+
+    def _check(self, result, what):
+        text = "\n".join(self.lines)
+        with open(self.log_path, "a") as log:
+            log.write(text + "\n")
+        self.lines = []
+        if result != 0 or self.exited is not None:
+            raise SimulationError(f"{self.log_path}: ngspice failed while {what}")
+        check_log(text, f"{self.log_path} ({what})")
+        return text
+
+    def command(self, text):
+        return self._check(self.library.ngSpice_Command(text.encode()), text)
+
+    def vector(self, name):
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.v_realdata:
+            raise SimulationError(f"{self.log_path}: no real vector {name}")
+        length = info.contents.v_length
+        return np.ctypeslib.as_array(info.contents.v_realdata, shape=(length,)).copy()
+
+    def transient(self, step, stop, names):
+        """Run a new transient and return {'time': ..., name: ...}; older plots are dropped."""
+        self.command("destroy all")
+        self.command("save " + " ".join(names))
+        self.command(f"tran {step:.4g} {stop:.6g}")
+        return {"time": self.vector("time"), **{name.lower(): self.vector(name) for name in names}}

@@ -2,7 +2,7 @@
 
 import sys
 
-from aurvo import circuit, measure
+from aurvo import circuit, measure, ngspice
 
 TARGET_HZ = 32e6
 TOLERANCE = 0.02
@@ -11,7 +11,8 @@ TRIM_VIN = 0.35
 # the bias is settled before en; vc and the tails settle within 0.2 us after it
 EN_RISE = 10e-9
 START = 0.3e-6
-STOP = 0.7e-6
+STOP = 0.6e-6
+STEP = 1e-9
 
 
 class TrimError(RuntimeError):
@@ -23,21 +24,33 @@ class TrimError(RuntimeError):
         self.frequency = frequency
 
 
-def ring_frequency(setting, code):
-    """Frequency at fout for one trim code, one short transient."""
-    text = circuit.deck(setting, TRIM_TEMP, code, [(0, TRIM_VIN)], EN_RISE, STOP,
-                        ["v(fbuf)"], step=0.5e-9)
-    waves = circuit.simulate(setting, f"trim_{code:02d}", text)
-    return measure.frequency(waves["time"], waves["v(fbuf)"], setting.vdd / 2, start=START)
+class Rig:
+    """The part on the trim bench, loaded once; each code is one short transient."""
+
+    def __init__(self, setting):
+        self.setting = setting
+        text = circuit.deck(setting, TRIM_TEMP, 0, [(0, TRIM_VIN)], EN_RISE, STOP, [], step=STEP)
+        self.session = ngspice.Session(text, setting.folder / "trim", "trim")
+
+    def frequency(self, code):
+        """Frequency at fout for one trim code."""
+        for line in circuit.trim_sources(code).splitlines():
+            source, _, _, level = line.split()
+            volts = self.setting.vdd if level == "{vdd}" else 0.0
+            self.session.command(f"alter {source} dc = {volts:g}")
+        waves = self.session.transient(STEP, STOP, ["v(fbuf)"])
+        return measure.frequency(waves["time"], waves["v(fbuf)"], self.setting.vdd / 2, start=START)
 
 
-def search(setting, log=sys.stderr):
+def search(setting, log=sys.stderr, frequency_of=None):
     """Return (code, frequency) closest to 32 MHz; raise TrimError when it misses 2%."""
+    if frequency_of is None:
+        frequency_of = Rig(setting).frequency
     measured = {}
 
     def at(code):
         if code not in measured:
-            measured[code] = ring_frequency(setting, code)
+            measured[code] = frequency_of(code)
             print(f"trim code {code:2d}: {measured[code] / 1e6:.3f} MHz", file=log)
         return measured[code]
 

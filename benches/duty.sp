@@ -4,8 +4,8 @@ AURVO converter, duty cycle of fout driven by the ring over its frequency range
 
 .param itail=1.6u
 
-xbias vdda vssa iref vbp aurvo_bias
-xring vdda vssa en vbp iref tail_a tail_b tail_c tail_r outp outn aurvo_ring
+xbias vdda vssa pd iref vbp aurvo_bias
+xring vdda vssa pd en vbp iref tail_a tail_b tail_c tail_r outp outn aurvo_ring
 xd2c vdda vssa en iref outp outn fout aurvo_d2c
 
 * supplies and reference
@@ -23,7 +23,8 @@ itail_b tail_b 0 {itail}
 itail_c tail_c 0 {itail}
 itail_r tail_r 0 {itail}
 
-* enable
+* enable, power-down low
+vpd pd 0 0
 ven en 0 pwl(0 0 5n 0 5.2n {vdd})
 
 * counter clock pin

@@ -1,11 +1,12 @@
 AURVO ring oscillation frequency with every tail at 4 uA
 
-xring vdda vssa en vbp vbn tail_a tail_b tail_c tail_r outp outn aurvo_ring
+xring vdda vssa pd en vbp vbn tail_a tail_b tail_c tail_r outp outn aurvo_ring
 
 * supplies, enable edge at 200 ns
 vdda vdda 0 {vdd}
 vssa vssa 0 0
 ven en 0 pwl(0 0 200n 0 201n {vdd})
+vpd pd 0 0
 
 * tails and bias diodes
 itail_a tail_a 0 4u

@@ -1,7 +1,7 @@
 AURVO input stage, loop gain of the V-to-I loop
 
-xbias vdda vssa iref vbp aurvo_bias
-xinput vdda vssa vin vbp iref ictl aurvo_input
+xbias vdda vssa pd iref vbp aurvo_bias
+xinput vdda vssa pd vin vbp iref ictl aurvo_input
 xdac vssa ictl vdda vssa vssa vssa vssa tail_a tail_b tail_c tail_r aurvo_dac
 
 * supplies and stimuli
@@ -12,6 +12,7 @@ xrbandgap bandgap bandgap_return 0 sky130_fd_pr__res_high_po_0p35 l=602
 vbandgap_return bandgap_return 0 0
 firef 0 iref vbandgap_return 1
 vsource source 0 {vin}
+vpd pd 0 0
 rsource source vin 10k
 
 * ring tails held at their running level, trim at mid-scale

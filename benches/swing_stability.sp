@@ -1,9 +1,9 @@
 AURVO swing loop, loop gain with the ring as its load
 
-xbias vdda vssa iref vbp aurvo_bias
-xinput vdda vssa vin vbp iref ictl aurvo_input
+xbias vdda vssa pd iref vbp aurvo_bias
+xinput vdda vssa pd vin vbp iref ictl aurvo_input
 xdac vssa ictl trim4 trim3 trim2 trim1 trim0 tail_a tail_b tail_c tail_r aurvo_dac
-xring vdda vssa en vbp iref tail_a tail_b tail_c tail_r outp outn aurvo_ring
+xring vdda vssa pd en vbp iref tail_a tail_b tail_c tail_r outp outn aurvo_ring
 xd2c vdda vssa en iref outp outn fout aurvo_d2c
 
 * supplies and reference
@@ -14,7 +14,8 @@ xrbandgap bandgap bandgap_return 0 sky130_fd_pr__res_high_po_0p35 l=602
 vbandgap_return bandgap_return 0 0
 firef 0 iref vbandgap_return 1
 
-* input, enable, trim at mid-scale
+* input, enable, power-down low, trim at mid-scale
+vpd pd 0 0
 vsource source 0 {vin}
 rsource source vin 10k
 ven en 0 {vdd}

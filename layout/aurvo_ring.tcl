@@ -12,8 +12,8 @@ set delay_pmos {xmp_enb xmp_offset}
 set delay_pmos_pairs {{xmp_ep xmp_en} {xmp_sp xmp_sn} {xmp_dp xmp_dn} {xmp_lp xmp_ln}}
 
 # replica rows, left to right, the half cell in the order of a cell's left half
-set replica_nmos {xr_l xmn_ep xmn_in xmn_sw xmn_bleed xmn_keep* xmn_tail xmn_plus xmn_minus xmn_ref xr_sw* xmn_turn xmn_sink xc_vc}
-set replica_pmos {xmp_l xmp_d xmp_s xmp_ep xmp_offset xmp_up xmp_down xmp_source xmp_turn}
+set replica_nmos {xr_l xmn_ep xmn_in xmn_sw xmn_bleed xmn_keep* xmn_tail xmn_plus xmn_minus xmn_ref xr_sw* xmn_turn xmn_sink xmn_pd_inv xc_vc}
+set replica_pmos {xmp_l xmp_d xmp_s xmp_ep xmp_offset xmp_up xmp_down xmp_source xmp_turn xmp_pd_inv xmp_pd_vc}
 
 # channel slots, nmos side from the bottom, then pmos side. The ring nets sit
 # next to their rows with two free slots between them, because their wiring
@@ -24,8 +24,8 @@ set slots {
     p {vc 26 gate_p 27 gate_n 28 vbp 29 tail 30 outp 32 outn 35 en 36 en_b 37 vdda 38}
 }
 set replica_slots {
-    n {vssa 0 low 2 up 5 down 8 turn 11 vref 14 amp_common 17 vbn 19 tail_r 20 common 21 vdda 24 vc 25}
-    p {vc 26 turn 27 down 28 vbp 29 up 30 gate 31 low 32 tail_r 34 vdda 38}
+    n {vssa 0 low 2 up 5 down 8 turn 11 vref 14 amp_common 17 vbn 19 tail_r 20 common 21 pd 22 pd_b 23 vdda 24 vc 25}
+    p {vc 26 turn 27 down 28 vbp 29 up 30 gate 31 low 32 tail_r 34 pd 35 pd_b 36 vdda 38}
 }
 proc track_y {slot} { expr {0.8 + $::track_pitch * $slot} }
 set ntap_y [expr {[track_y 38] + 1.0}]
@@ -414,7 +414,7 @@ finish aurvo_delay_cell $delay_width $edges {vdda vssa en vbn vc inp inn outp ou
 save aurvo_delay_cell
 
 # replica, with room on the left for the connectors
-set connectors {vdda vc low up down turn tail_r}
+set connectors {vdda vc low up down turn tail_r pd pd_b}
 set x0 [expr {$margin + [llength $connectors] + 0.5}]
 begin aurvo_replica $replica_slots
 set replica_width 0
@@ -423,8 +423,8 @@ foreach row {n p} {
     set replica_width [expr {max($replica_width, $x + $margin)}]
 }
 set replica_width [grid $replica_width]
-foreach net $connectors x [lmap k [lrange {0 1 2 3 4 5 6 7} 0 [llength $connectors]-1] { expr {$margin + 0.5 + $k}}] { connector $net $x }
-finish aurvo_replica $replica_width {p,vbp left n,vssa left n,vbn left n,vdda left p,vdda left p,vc left} {vdda vssa vbp vbn tail_r vc}
+foreach net $connectors x [lmap k [lrange {0 1 2 3 4 5 6 7 8 9} 0 [llength $connectors]-1] { expr {$margin + 0.5 + $k}}] { connector $net $x }
+finish aurvo_replica $replica_width {p,vbp left n,vssa left n,vbn left n,vdda left p,vdda left p,vc left} {vdda vssa pd vbp vbn tail_r vc}
 save aurvo_replica
 
 # ring: stages in a row, the replica at the end, gaps for the crossings
@@ -489,6 +489,9 @@ foreach stage {0 1 2} port {tail_a tail_b tail_c} {
 lassign [dict get $tracks aurvo_replica n,tail_r] x1 x2 y
 rect metal3 [expr {$replica_x + $x1}] [expr {$y - 0.2}] [expr {$replica_x + $x1 + 0.6}] [expr {$y + 0.2}]
 label_port tail_r metal3 [expr {$replica_x + $x1 + 0.3}] $y
+lassign [dict get $tracks aurvo_replica n,pd] x1 x2 y
+rect metal3 [expr {$replica_x + $x1}] [expr {$y - 0.2}] [expr {$replica_x + $x1 + 0.6}] [expr {$y + 0.2}]
+label_port pd metal3 [expr {$replica_x + $x1 + 0.3}] $y
 
 save aurvo_ring
 gds write [file tail $gds]

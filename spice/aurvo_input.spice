@@ -1,4 +1,4 @@
-.subckt aurvo_input vdda vssa vin vbp vbn ictl
+.subckt aurvo_input vdda vssa pd vin vbp vbn ictl
 
 * follower sources, 2 uA each
 xmp_s1a out1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -58,6 +58,10 @@ xmp_dc drain drain vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=1 ad=2.9 as
 xmp_dd drain drain vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmp_oa ictl drain vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmp_ob ictl drain vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* power-down, pass device and dac line off
+xmn_pd_gate gate pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_pd_ictl ictl pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * estimated wire
 cw_out1 out1 vssa 5f

@@ -1,4 +1,4 @@
-.subckt aurvo_replica vdda vssa vbp vbn tail_r vc
+.subckt aurvo_replica vdda vssa pd vbp vbn tail_r vc
 
 * low side of a delay cell
 * every device of the side that carries the whole tail, with its gates where a switched cell holds them
@@ -41,6 +41,11 @@ xmp_turn turn down vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as
 xmn_turn turn turn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * short, so vc reaches 0.1 V at ss_cold
 xmn_sink vc turn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* power-down, vc to vdda so that every load is off
+xmp_pd_vc vc pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_pd_inv pd_b pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_pd_inv pd_b pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * loop pole and ring kicks
 xc_vc vc vssa sky130_fd_pr__cap_mim_m3_1 w=18 l=18

@@ -1,7 +1,7 @@
-.subckt aurvo_ring vdda vssa en vbp vbn tail_a tail_b tail_c tail_r outp outn
+.subckt aurvo_ring vdda vssa pd en vbp vbn tail_a tail_b tail_c tail_r outp outn
 
 * swing loop
-xreplica vdda vssa vbp vbn tail_r vc aurvo_replica
+xreplica vdda vssa pd vbp vbn tail_r vc aurvo_replica
 
 * stages, one crossed connection
 * stage 1 is wired with both pairs swapped, so its preset holds outn low and is the only one
