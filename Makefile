@@ -47,9 +47,13 @@ sim: setup spice/aurvo_dac.spice layout
 trim: setup spice/aurvo_dac.spice layout
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
+# the four windows run side by side; the slow-hot condition of the convert rows is left to the
+# sign-off
 convert: setup spice/aurvo_dac.spice layout
-	signoff sim $(CONFIG) convert --corner tt
-	@grep -h "^code at" build/signoff/aurvo.sim.convert/spec/convert/tt/command.log
+	rm -rf build/convert
+	AURVO_CONVERT_JOBS=4 signoff sim $(CONFIG) convert --corner tt --at temp=27 --samples 0 \
+	    -j 1 --out build/convert
+	@grep -h "^code at" build/convert/spec/convert/tt*/command.log
 
 test: setup spice/aurvo_dac.spice
 	$(VENV)/bin/pytest -q tests
@@ -83,13 +87,12 @@ model-record: setup spice/aurvo_dac.spice layout
 	        --out build/model_record/{} > build/model_record_{}.log 2>&1 || true'
 	python3 scripts/model_record.py
 
-# datasheet figures that the sign-off does not make: supply current at the outer corners and
-# the mid-scale code's sensitivity to vdda and iref
+# the datasheet's figure that the sign-off does not make: the mid-scale code's sensitivity to
+# vdda and iref
 characterise: setup spice/aurvo_dac.spice layout
 	rm -rf build/characterise
 	signoff sim $(CONFIG) sensitivity --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
 	    --out build/characterise/sensitivity
-	signoff sim $(CONFIG) idd --corner ss_cold,ff_hot --samples 0 -j 2 --out build/characterise/idd
 
 # the datasheet's tables and plots from the last sign-off run of $(CONFIG) and characterise
 datasheet: plots

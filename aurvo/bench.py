@@ -21,21 +21,125 @@ def trimmed(setting):
     return code
 
 
-def idd(setting):
-    code = trimmed(setting)
-    text = circuit.deck(setting, setting.temp, code, [(0, MID)], 0.3e-6, 1.5e-6,
-                        ["v(fbuf)", "i(vsupply)"], step=0.5e-9)
-    waves = circuit.simulate(setting, "idd", text)
-    edges = measure.crossings(waves["time"], waves["v(fbuf)"], setting.vdd / 2, "rise")
-    edges = edges[edges > 0.7e-6]
-    if edges.size < 10:
-        raise measure.MeasureError("ring not running for the supply current window")
+# idd sequence: pd high at each input, then pd falls with en low at 0.1 V and en rises 8 us
+# later (the datasheet's wake-up order), then en low and en high at each input in turn
+IDD_INPUTS = ("0.1", "0.35", "0.6", "vdda")
+PD_HOLD = 1e-6
+PD_FALL = 4.5e-6
+WAKE_DELAY = 8e-6
+WAKE_RUN = 2e-6
+STEP_SETTLE = 1.5e-6
+RUN = 1.5e-6
+# a window starts this long after its en edge, so the loops have settled
+WINDOW_DELAY = 0.5e-6
+COUNT_WINDOW = 8e-6
+CODE_OFFSET = 128
 
-    # whole periods only, so the switching current averages exactly
-    time, current = waves["time"], -waves["i(vsupply)"]
-    running = measure.mean(time, current, edges[0], edges[-1])
-    idle = measure.mean(time, current, 0.1e-6, 0.28e-6)
-    return {"ivdda_ua": running * 1e6, "ivdda_en_low_ua": idle * 1e6}
+
+def label(vin):
+    return vin.replace(".", "p")
+
+
+def idd_schedule(vdd):
+    """Input points, en edges, and the (state, input, start, stop) of each current window."""
+    volts = {name: (vdd if name == "vdda" else float(name)) for name in IDD_INPUTS}
+    points, windows, en_edges = [(0, volts["0.1"])], [], []
+
+    def step_to(time, name):
+        points.extend([(time, points[-1][1]), (time + 0.5e-9, volts[name])])
+
+    for index, name in enumerate(IDD_INPUTS):
+        start = index * PD_HOLD
+        if index:
+            step_to(start, name)
+        windows.append(("pd", name, start + PD_HOLD / 2, start + PD_HOLD))
+    step_to(len(IDD_INPUTS) * PD_HOLD, "0.1")
+
+    wake = PD_FALL + WAKE_DELAY
+    windows.append(("en_low", "0.1", wake - 1e-6, wake))
+    windows.append(("en_high", "0.1", wake + WINDOW_DELAY, wake + WAKE_RUN))
+    en_edges.append(wake)
+    time = wake + WAKE_RUN
+    for name in IDD_INPUTS[1:]:
+        step_to(time, name)
+        en_edges.append(time)
+        rise = time + STEP_SETTLE
+        windows.append(("en_low", name, rise - 0.5e-6, rise))
+        en_edges.append(rise)
+        windows.append(("en_high", name, rise + WINDOW_DELAY, rise + RUN))
+        time = rise + RUN
+    return points, en_edges, windows, wake, time
+
+
+def whole_periods(time, fbuf, level, start, stop):
+    edges = measure.crossings(time, fbuf, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 4:
+        raise measure.MeasureError(f"ring not running from {start * 1e6:.2f} to {stop * 1e6:.2f} us")
+    return edges[0], edges[-1], (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def idd(setting):
+    """Each block's current on a supply of its own, pd high, en low and running."""
+    code = trimmed(setting)
+    points, en_edges, windows, wake, stop = idd_schedule(setting.vdd)
+    blocks = circuit.split_top(setting.folder)[1]
+    save = ["v(fbuf)"] + [f"i(vsupply_{block})" for block in blocks]
+    text = circuit.deck(setting, setting.temp, code, points, None, stop, save, step=1e-9,
+                        en_edges=en_edges, pd_edges=[PD_FALL], pd_start=1, split=True)
+    waves = circuit.simulate(setting, "idd", text)
+    time, fbuf, level = waves["time"], waves["v(fbuf)"], setting.vdd / 2
+
+    results, totals = {}, {}
+    for state, name, start, end in windows:
+        frequency = None
+        if state == "en_high":
+            # whole periods only, so the switching current averages exactly
+            start, end, frequency = whole_periods(time, fbuf, level, start, end)
+        total = 0.0
+        for block in blocks:
+            current = -measure.mean(time, waves[f"i(vsupply_{block})"], start, end) * 1e6
+            results[f"{block}_{state}_{label(name)}_ua"] = current
+            total += current
+        totals[(state, name)] = total
+        results[f"total_{state}_{label(name)}_ua"] = total
+        if frequency is not None:
+            results[f"f_{label(name)}_mhz"] = frequency / 1e6
+            print(f"{state} at {name}: {total:.3f} uA, {frequency / 1e6:.3f} MHz", file=sys.stderr)
+        else:
+            print(f"{state} at {name}: {total:.4f} uA", file=sys.stderr)
+
+    try:
+        record = time <= wake + WAKE_RUN
+        wake_s = measure.start_time(time[record], fbuf[record], level, wake)
+    except measure.MeasureError as exc:
+        print(f"no start-up inside the wake record ({exc})", file=sys.stderr)
+        wake_s = WAKE_RUN
+
+    count = int(results["f_vdda_mhz"] * 1e6 * COUNT_WINDOW)
+    absent = iref_absent(setting, code)
+    results.update({
+        "ivdda_ua": totals[("en_high", "0.35")],
+        "ivdda_en_low_ua": totals[("en_low", "0.35")],
+        "pd_current_ua": max(totals[("pd", name)] for name in IDD_INPUTS),
+        "wake_ns": wake_s * 1e9,
+        "iref_absent_ua": absent,
+        "iref_absent_ratio": absent / totals[("en_high", "0.35")],
+        "over_range_ratio": totals[("en_high", "vdda")] / totals[("en_high", "0.6")],
+        "code_at_vdda": min(max(count - CODE_OFFSET, 0), 255),
+    })
+    return results
+
+
+def iref_absent(setting, code):
+    """The macro's current with the iref pin open, pd low and en high, at 0.35 V."""
+    settle, stop = 2e-6, 3e-6
+    text = circuit.deck(setting, setting.temp, code, [(0, MID)], 0.1e-6, stop,
+                        ["i(vsupply)"], step=1e-9, reference="* iref pin left open")
+    waves = circuit.simulate(setting, "iref_absent", text)
+    current = -measure.mean(waves["time"], waves["i(vsupply)"], settle, stop) * 1e6
+    print(f"iref absent: {current:.3f} uA", file=sys.stderr)
+    return current
 
 
 def transfer(setting):

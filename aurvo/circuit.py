@@ -104,38 +104,70 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
 
 
-def logic_wave(edges, edge=0.2e-9):
-    """PWL of a logic level that starts low and toggles at each time in edges."""
+def logic_wave(edges, edge=0.2e-9, start=0):
+    """PWL of a logic level that starts at start (0 or 1) and toggles at each time in edges."""
+    high = "{vdd}"
     if not edges:
-        return "0"
-    points, level = [(0, 0)], 0
+        return high if start else "0"
+    points, level = [(0, high if start else 0)], start
     for time in edges:
-        points += [(time, "{vdd}" if level else 0), (time + edge, 0 if level else "{vdd}")]
+        points += [(time, high if level else 0), (time + edge, 0 if level else high)]
         level = 1 - level
     return pwl(points)
 
 
+def split_top(folder):
+    """The top subcircuit with each block's vdda on a pin of its own, as aurvo_split.
+
+    Returns the file and the blocks in pin order.
+    """
+    source = (ROOT / "spice" / "aurvo.spice").read_text()
+    header = re.search(r"^\.subckt\s+aurvo\s+vdda\s+(.*)$", source, re.M)
+    if not header:
+        raise ngspice.SimulationError("spice/aurvo.spice: no '.subckt aurvo vdda ...' line")
+    blocks, body = [], []
+    for line in source[header.end():].splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower().startswith("x") and "vdda" in tokens[1:-1]:
+            block = tokens[0][1:]
+            blocks.append(block)
+            line = " ".join(f"vdda_{block}" if token == "vdda" else token for token in tokens)
+        body.append(line)
+    pins = " ".join(f"vdda_{block}" for block in blocks)
+    target = Path(folder) / "aurvo_split.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(f".subckt aurvo_split {pins} {header.group(1)}\n" + "\n".join(body) + "\n")
+    return target, blocks
+
+
 def deck(setting, temp, code, vin_points, en_rise, stop, save, step=None, extra="",
-         reference=REFERENCE_LINES, en_edges=None, pd_edges=None):
+         reference=REFERENCE_LINES, en_edges=None, pd_edges=None, pd_start=0, split=False):
     """A transient deck of the whole macro, writing the saved vectors to bench.raw.
 
     With nothing to save the deck has no control section, for a Session to run.
 
     vin_points is a PWL list of (time, volts) for the source behind 10 kOhm.
     en rises at en_rise with a 0.2 ns edge into a kit buffer; en_edges and pd_edges give
-    every toggle of en and pd instead, from low at time zero.
+    every toggle of en and pd instead, from low at time zero (pd from pd_start).
+    With split, each block draws from a supply of its own, vsupply_BLOCK.
     """
     step = step or stop / 2000
+    top, dut, supplies = "", "vdda", "vsupply vdda 0 {vdd}"
+    if split:
+        path, blocks = split_top(setting.folder)
+        top = f".include {path}\n"
+        dut = " ".join(f"vdda_{block}" for block in blocks)
+        supplies = "\n".join(f"vsupply_{block} vdda_{block} 0 {{vdd}}" for block in blocks)
     if en_edges is None:
         en_edges = [en_rise] if en_rise is not None else []
     return f"""aurvo bench
 {header_at(setting, temp)}
 .include {setting.netlist}
 .include {ROOT / 'spice' / 'aurvo.spice'}
-.include {driver_cells(setting.folder)}
+{top}.include {driver_cells(setting.folder)}
 
 * supplies and reference
-vsupply vdda 0 {{vdd}}
+{supplies}
 vlogic vddd 0 {{vdd}}
 {reference}
 
@@ -148,13 +180,13 @@ venable en_drive 0 {logic_wave(en_edges)}
 xendriver en_drive 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 
 * power-down from a logic driver
-vpowerdown pd_drive 0 {logic_wave(pd_edges or [])}
+vpowerdown pd_drive 0 {logic_wave(pd_edges or [], start=pd_start)}
 xpddriver pd_drive 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
 
 * trim pins
 {trim_sources(code)}
 
-xdut vdda 0 vin iref pd en trim4 trim3 trim2 trim1 trim0 fout aurvo
+xdut {dut} 0 vin iref pd en trim4 trim3 trim2 trim1 trim0 fout {'aurvo_split' if split else 'aurvo'}
 
 * counter clock pin
 xclock fout 0 0 vddd vddd fbuf sky130_fd_sc_hd__clkbuf_1

@@ -1,21 +1,28 @@
 """Whole-circuit conversion: the macro in ngspice, the counter RTL in Icarus through d_cosim."""
 
+import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from aurvo import bench, circuit, ngspice
 
 CLOCK_PERIOD = 1e-6
 CLOCK_START = 0.1e-6
-EN_RISE = 2.3e-6
-# windows start one clk cycle after en has passed two flip-flops
+# en passes two flip-flops at the clk edges of 3.1 and 4.1 us, and the first window starts one
+# clk cycle later. The ring starts within 0.2 us, so en rises 0.5 us before the ring's window.
+EN_RISE = 2.6e-6
 FIRST_WINDOW = CLOCK_START + 5 * CLOCK_PERIOD
 WINDOW = 8 * CLOCK_PERIOD
 # the count reaches the window arithmetic two clk cycles after the ring made it
 SAMPLE_LAG = 2 * CLOCK_PERIOD
 # the last window sits above the span, where a strong signal must read full scale
 INPUTS = (0.35, 0.6, 0.1, 1.0)
+# once its window has closed, the input drops to the slowest ring until the code is out
+REST_V = 0.1
+# each input is the first window of a run of its own; make convert runs them side by side
+JOBS = int(os.environ.get("AURVO_CONVERT_JOBS", "1"))
 CODE_LINE = re.compile(r"^code (\d+) at (\d+) ns$", re.M)
 
 COUNTER_LINES = """
@@ -42,23 +49,27 @@ def compile_counter(folder):
         raise ngspice.SimulationError(f"iverilog failed: {result.stderr.strip()}")
 
 
-def convert(setting):
-    code = bench.trimmed(setting)
-    folder = setting.folder / "convert"
+def window(setting, code, vin, extra):
+    """The code of the first window of a run held at vin, and when it came out."""
+    folder = setting.folder / "convert" / f"vin_{vin:g}"
     compile_counter(folder)
-
-    # each input holds for one whole window, as the ring sees it
-    points = circuit.steps(INPUTS, FIRST_WINDOW - SAMPLE_LAG + WINDOW, WINDOW)
-    stop = FIRST_WINDOW + len(INPUTS) * WINDOW + 0.6 * CLOCK_PERIOD
-    extra = COUNTER_LINES.format(clock_start=CLOCK_START, half=CLOCK_PERIOD / 2 - 0.2e-9,
-                                 period=CLOCK_PERIOD)
+    points = circuit.steps((vin, REST_V), FIRST_WINDOW - SAMPLE_LAG + WINDOW, WINDOW)
+    stop = FIRST_WINDOW + WINDOW + 0.6 * CLOCK_PERIOD
     text = circuit.deck(setting, setting.temp, code, points, EN_RISE, stop, ["v(fbuf)"],
                         step=1e-9, extra=extra)
     log = ngspice.run(text, folder, "bench", timeout_s=1500)
-
     codes = [(int(value), int(time)) for value, time in CODE_LINE.findall(log)]
-    if len(codes) != len(INPUTS):
-        raise ngspice.SimulationError(f"{len(codes)} codes from the counter, {len(INPUTS)} expected")
+    if len(codes) != 1:
+        raise ngspice.SimulationError(f"{folder}: {len(codes)} codes from the counter, 1 expected")
+    return codes[0]
+
+
+def convert(setting):
+    code = bench.trimmed(setting)
+    extra = COUNTER_LINES.format(clock_start=CLOCK_START, half=CLOCK_PERIOD / 2 - 0.2e-9,
+                                 period=CLOCK_PERIOD)
+    with ThreadPoolExecutor(max_workers=max(JOBS, 1)) as pool:
+        codes = list(pool.map(lambda vin: window(setting, code, vin, extra), INPUTS))
     for vin, (value, time) in zip(INPUTS, codes):
         print(f"code at {vin:.2f} V: {value} (valid at {time} ns)", file=sys.stderr)
     mid, top, bottom, over = (value for value, _ in codes)

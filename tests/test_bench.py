@@ -1,0 +1,39 @@
+from aurvo import bench, circuit
+
+
+def test_split_top_gives_each_block_a_supply(tmp_path):
+    path, blocks = circuit.split_top(tmp_path)
+    text = path.read_text()
+    top = (circuit.ROOT / "spice" / "aurvo.spice").read_text()
+    assert blocks == ["bias", "input", "ring", "d2c"]
+    assert text.startswith(".subckt aurvo_split vdda_bias vdda_input vdda_ring vdda_d2c vssa ")
+    assert " vdda " not in text.replace("\n", " \n ")
+    # every instance line of the top survives with only its supply renamed
+    instances = [line.split() for line in top.splitlines() if line.startswith("x")]
+    split = [line.split() for line in text.splitlines() if line.startswith("x")]
+    assert len(instances) == len(split)
+    for original, renamed in zip(instances, split):
+        assert [token if token != "vdda" else f"vdda_{original[0][1:]}" for token in original] == renamed
+
+
+def test_logic_wave_can_start_high():
+    assert circuit.logic_wave([], start=1) == "{vdd}"
+    assert circuit.logic_wave([1e-6], start=1) == "pwl(0 {vdd} 1e-06 {vdd} 1.0002e-06 0)"
+    assert circuit.logic_wave([1e-6]) == "pwl(0 0 1e-06 0 1.0002e-06 {vdd})"
+
+
+def test_idd_schedule_order():
+    points, en_edges, windows, wake, stop = bench.idd_schedule(1.8)
+    # pd holds every input before it falls, and en rises 8 us after pd falls
+    assert [w[:2] for w in windows[:4]] == [("pd", name) for name in bench.IDD_INPUTS]
+    assert all(end <= bench.PD_FALL for _, _, _, end in windows[:4])
+    assert wake == bench.PD_FALL + 8e-6 == en_edges[0]
+    # en edges alternate rise and fall, and each en-high window lies inside a high stretch
+    highs = list(zip(en_edges[0::2], en_edges[1::2] + [stop]))
+    for state, name, start, end in windows:
+        inside = any(rise < start and end <= fall for rise, fall in highs)
+        assert inside == (state == "en_high"), (state, name)
+    # time increases through the input points
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    assert points[-1][1] == 1.8
