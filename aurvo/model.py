@@ -104,7 +104,7 @@ xd2c vdda 0 en iref outp outn fout aurvo_d2c
 xclock fout 0 0 vddd vddd fbuf sky130_fd_sc_hd__clkbuf_1
 cwire fout 0 {circuit.FOUT_WIRE_F:g}
 
-.tran 1n {stop:.6g}
+.tran 0.5n {stop:.6g}
 .control
 set num_threads=1
 set filetype=binary

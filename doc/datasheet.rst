@@ -43,7 +43,9 @@ vssa     supply    0 V             analog ground, the only substrate tap of the 
 vin      input     0.1 to 0.6 V    RSSI voltage, source impedance up to 10 kOhm
 iref     input     2 uA typical    reference current sunk into the macro, the radio's bandgap
                                    voltage across a res_high_po, so it follows the poly sheet
-en       input     CMOS            starts the ring, the converter and the counter's windows
+pd       input     CMOS            power-down, active high; every current of the macro stops
+en       input     CMOS            starts the ring, the converter and the counter's windows;
+                                   low while pd is high
 trim4:0  input     CMOS            trim code, static after the production trim
 fout     output    CMOS            ring clock, also the counter's clock
 vddd     supply    as vdda         counter supply
@@ -70,6 +72,26 @@ clk                              1 MHz
 trim code                        0 to 31       set once per part by the production trim
 ================================ ============= ========================================
 
+Power-down
+----------
+
+With pd high every current of the macro stops, whether iref flows or not. The bias holds vbn at
+vssa and vbp at vdda, the input stage holds the pass device's gate and ictl at vssa and opens
+the path of R, the replica holds vc at vdda, and the converter holds fout low. iref, when it
+flows, then runs to vssa through the vbn clamp. The macro draws leakage only.
+
+en must be low while pd is high. The wake-up sequence is:
+
+1. Hold en low and take pd low.
+2. Wait at least 8 us, while the bias, the V-to-I loop, the DAC line and vc settle. The DAC line
+   at 0.1 V is the slowest.
+3. Raise en. The ring starts within the start-up time given below.
+
+The macro has safe states outside that sequence. With iref absent and pd low the pass device
+stays off and the macro draws less than its running current. An input above the span, up to
+vdda, reads 255, and ictl is limited above the span so that the current stays near that at
+0.6 V.
+
 Electrical characteristics
 --------------------------
 
@@ -84,6 +106,12 @@ and ff_hot (85 °C, 1.98 V, low resistance and capacitance). Min and max are ove
 unless the row says otherwise.
 
 .. include:: datasheet_figures.rst
+
+Each block's current from vdda, measured on a supply of its own in the idd bench of the
+sign-off (ring and DAC extracted), at the input voltages given, running (en high), with en low
+and with pd high. iref flows in every case, and the DAC draws nothing from vdda.
+
+.. include:: datasheet_blocks.rst
 
 The supply current excludes iref. With en low the tails keep flowing into the preset, so the
 macro draws most of its running current while iref flows. At ff_hot the running current
