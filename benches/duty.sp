@@ -69,6 +69,8 @@ while run < length(tails)
   * duty cycle of each period at fout
   * A measure that fails keeps its old value, so each starts from -1 and a missing edge
   * reads as 0% duty and 0 MHz.
+  let run_min = 100
+  let run_max = 0
   let period = 1
   while period <= periods
     let next = period + 1
@@ -82,6 +84,12 @@ while run < length(tails)
       let duty = 0
     else
       let duty = 100 * (fall - rise_this) / (rise_next - rise_this)
+    end
+    if duty < run_min
+      let run_min = duty
+    end
+    if duty > run_max
+      let run_max = duty
     end
     if duty < $duty_min
       set duty_min = "$&duty"
@@ -109,7 +117,7 @@ while run < length(tails)
     let frequency = 1e-6 * periods / (fout_last - fout_first)
   end
   let error = 100 * abs(frequency / ring_frequency - 1)
-  echo "tail $&value A: fout $&frequency MHz, ring $&ring_frequency MHz"
+  echo "tail $&value A: fout $&frequency MHz, ring $&ring_frequency MHz, duty $&run_min to $&run_max %"
   if frequency < $f_min
     set f_min = "$&frequency"
   end
@@ -127,6 +135,15 @@ end
 
 echo "duty_min_pct = $duty_min"
 echo "duty_max_pct = $duty_max"
+
+* the one of the two farther from 50%
+let below = 50 - $duty_min
+let above = $duty_max - 50
+if below > above
+  echo "duty_worst_pct = $duty_min"
+else
+  echo "duty_worst_pct = $duty_max"
+end
 echo "f_min_mhz = $f_min"
 echo "f_max_mhz = $f_max"
 echo "freq_error_pct = $freq_error"
