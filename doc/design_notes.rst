@@ -285,9 +285,8 @@ Converter mismatch
    4.7%. Ten mismatch samples of the duty bench, run in a scratch configuration on the ring's
    schematic of the time, then read 41.1 to 57.2% at tt, 42.4 to 58.6% at ss_cold and 39.7 to
    56.4% at ff_hot, with one sample under 40% near 110 MHz. The same runs put the converter's
-   current at about 7.6 uA at mid-scale at tt, over the architecture's 5 uA budget. No row
-   covers the converter's mismatch, and a duty-cycle correction loop is the likely fix if one
-   is added.
+   current at about 7.6 uA at mid-scale at tt, over the architecture's 5 uA budget. The row
+   converter_duty_mismatch now covers it (see Converter current against mismatch).
 
 Duty bench windows
    With the ring extracted the tails run slower, and the first windows of the duty bench held
@@ -300,6 +299,34 @@ Duty bench windows
    7.1 to 72.5, 6.7 to 58.8 and 7.6 to 81.8 MHz. Scratch runs
    with ideal sine inputs gave 47.8 to 53.2% at 5 and 110 MHz at tt, ss_cold, ff_hot, ss at
    1.62 V and 85 C, and ff at 1.98 V and -40 C.
+
+Converter current against mismatch
+   The ten-sample duty row at ff_hot (converter_duty_mismatch, duty bench with the ring drawn
+   and the converter as a schematic) read 40.70 to 58.58% with the 3 uA tail, met by 0.7%. The
+   worst sample sits near 100 MHz, and the ring's own differential duty in the two worst
+   samples was 50.2 to 51.9%, so the spread is the converter's, about 5.7% at one sigma. A
+   scratch sensitivity run (a one-sigma threshold shift in each device in turn at ff_hot) put
+   3.1% of it at 8 MHz and 3.8% at 108 MHz, mostly in the lvt PMOS loads and their two output
+   copies, whose threshold mismatch in the kit is about three times the NMOS's. The cut to
+   5 uA was tried and not taken, because no variant held the row:
+
+   1. A 2 uA tail (5.55 uA at tt, 32 MHz): 48.7 to 50.8% at ff_hot without mismatch, but 37.4
+      to 63.1% over the ten samples, four of them outside. The spread at low frequency did not
+      change; at the top it doubled, as the design review predicted.
+   2. A 2 uA tail with 3:1 output mirrors: 3.2% at 8 MHz and 5.2% at 108 MHz in the
+      sensitivity run, worse than the 3 uA converter.
+   3. A tail that follows the ring's (scratch only, the ring's tail over 8, about 0.2 to 3 uA):
+      43.0 to 63.4% over the ten samples. The top held at 51 to 53%, but at 8 MHz the starved
+      converter reached 60 to 63%.
+
+   Larger devices did not help either. All devices at about four times the area halved the
+   static offset (20 to 10 mV at one sigma over 40 scratch seeds) but widened the ten-sample
+   duty to 37.7 to 62.0%, because the extra gate capacitance slows the mirror nodes and delay
+   mismatch dominates at 100 to 110 MHz. Regular-threshold PMOS loads at twice the width left
+   the pair in triode (0.01 V of drain-source voltage at ss_cold). The converter stays at
+   7.65 uA at tt, 32 MHz (10.6 uA at the ring's top at tt, 14.6 uA at 110 MHz at ff_hot). A
+   floor from vbn plus a part that follows the ring's tail may reach 5 uA, but needs a bias
+   line that the converter's ports do not carry.
 
 Input stage
 -----------
