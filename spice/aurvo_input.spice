@@ -1,19 +1,17 @@
 .subckt aurvo_input vdda vssa pd vin vbp vbn ictl
 
-* follower sources, 2 uA each
-xmp_s1a out1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_s1b out1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_s2a out2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_s2b out2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* follower sources, 1 uA each
+xmp_s1 out1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_s2 out2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * matched followers
 xmp_f1 vssa vin out1 out1 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; area for offset, 1 mV is 1% at 0.1 V
 xmp_f2 vssa top out2 out2 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* first stage tail, 3 uA
-xmn_ta common vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_tb common vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_tc common vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* first stage tail, 1.5 uA
+xmn_ta common vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmn_tb common vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmn_tc common vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * first stage pair and mirror
 * the feedback follower drives the diode side, so a rising out2 lowers the pass gate through the inverting second stage.
@@ -26,7 +24,7 @@ xmp_m2a first mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 
 xmp_m2b first mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_m2c first mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* second stage, 3 uA
+* second stage, 1.5 uA
 * the unit ratio of xmp_g* to the mirror matches the sink to the tail, so first sits at the mirror voltage and the systematic offset cancels.
 * the sink must not be weaker than the tail, or the miller cap drags the gate up on a falling input.
 xmp_g1 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -35,33 +33,55 @@ xmp_g3 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=
 xmp_g4 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_g5 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_g6 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_sinka gate vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_sinkb gate vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_sinkc gate vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_sinka gate vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmn_sinkb gate vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmn_sinkc gate vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * miller compensation
-xr_zero gate zero vssa sky130_fd_pr__res_high_po_0p35 l=30 ; about 2/gm of the second stage, zero in the left half plane
-xc_comp zero first sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF, crossover near 3 MHz
+xr_zero gate zero vssa sky130_fd_pr__res_high_po_0p35 l=60 ; about 2/gm of the second stage, zero in the left half plane
+xc_comp zero first sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; about 0.5 pF
 
 * pass device and resistor
 xmn_pass_a drain gate top vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; low vdsat for ss_cold at 0.6 V
 xmn_pass_b drain gate top vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xr_a top r1 vssa sky130_fd_pr__res_high_po_0p35 l=17.5 ; 74 kOhm in four pieces
-xr_b r1 r2 vssa sky130_fd_pr__res_high_po_0p35 l=17.5
-xr_c r2 r3 vssa sky130_fd_pr__res_high_po_0p35 l=17.5
-xr_d r3 vssa vssa sky130_fd_pr__res_high_po_0p35 l=17.5
+xr_a top r1 vssa sky130_fd_pr__res_high_po_0p35 l=36 ; 148 kOhm in four pieces
+xr_b r1 r2 vssa sky130_fd_pr__res_high_po_0p35 l=36
+xr_c r2 r3 vssa sky130_fd_pr__res_high_po_0p35 l=36
+xr_d r3 vssa vssa sky130_fd_pr__res_high_po_0p35 l=36
 
-* output mirror, 2:1
-xmp_da drain drain vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; near strong inversion for linearity, no narrower or the pass device loses headroom
-xmp_db drain drain vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmp_dc drain drain vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmp_dd drain drain vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmp_oa ictl drain vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmp_ob ictl drain vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* current limit for both mirror sides, 11.5 units
+* each unit copies the bias's 1 uA branch, so the limit follows iref and with it the poly sheet like vin/R.
+* below the limit these sit in triode and the loop still forces vin/R, so the span is not touched.
+* with iref missing vbp rises to vdda and the units cut the r path, whatever the floating pass gate does.
+xmp_limit_a limit vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_limit_b limit vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_limit_c limit vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_limit_d limit vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_limit_e limit vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_limit_f limit vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_limit_g limit vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_limit_h limit vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_limit_i limit vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_limit_j limit vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_limit_k limit vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_limit_half limit vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* power-down switch of the r path, outside the loop
+xmp_pd_feed feed pd limit vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output mirror, 1:1
+xmp_da drain drain feed vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; long for linearity, wide for the limit's headroom at ss_cold
+xmp_db drain drain feed vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp_oa ictl drain feed vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp_ob ictl drain feed vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * power-down, pass device and dac line off
+* first goes to vdda as well, since a floating first can turn the second stage on into the gate clamp.
 xmn_pd_gate gate pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmn_pd_ictl ictl pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_pd_first first pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_pd_inv pd_b pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_pd_inv pd_b pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * estimated wire
 cw_out1 out1 vssa 5f
@@ -76,4 +96,7 @@ cw_r1 r1 vssa 2f
 cw_r2 r2 vssa 2f
 cw_r3 r3 vssa 2f
 cw_drain drain vssa 5f
+cw_limit limit vssa 5f
+cw_feed feed vssa 5f
+cw_pd_b pd_b vssa 1f
 .ends
