@@ -1,8 +1,11 @@
 .subckt aurvo_input vdda vssa pd vin vbp vbn ictl
 
-* follower sources, 1 uA each
-xmp_s1 out1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_s2 out2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* follower sources, about 1 uA each
+* long, because their current mismatch dominates the offset at this current
+xmp_s1a out1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_s1b out1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_s2a out2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_s2b out2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * matched followers
 xmp_f1 vssa vin out1 out1 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; area for offset, 1 mV is 1% at 0.1 V
@@ -70,10 +73,10 @@ xmp_limit_half limit vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 
 xmp_pd_feed feed pd limit vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output mirror, 1:1
-xmp_da drain drain feed vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; long for linearity, wide for the limit's headroom at ss_cold
-xmp_db drain drain feed vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmp_oa ictl drain feed vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmp_ob ictl drain feed vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp_da drain drain feed vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; long for linearity, W/L of 2 for the limit's headroom at ss_cold
+xmp_db drain drain feed vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmp_oa ictl drain feed vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmp_ob ictl drain feed vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * power-down, pass device and dac line off
 * first goes to vdda as well, since a floating first can turn the second stage on into the gate clamp.
