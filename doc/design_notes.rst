@@ -643,3 +643,49 @@ Gain (at least 70 MHz/V) and swing (under 15%)
    temperature. Frequency therefore rises less than current (104 MHz/V at 0.1 V, 59 MHz/V at
    0.6 V), and the trimmed mid-scale code moved to 168 at -40 C and 120 at 85 C. The present
    swing loop, whose reference holds under mismatch, fixed both.
+
+Planted faults
+--------------
+
+Narrow pass device not caught
+   The planted pass device at a tenth of its width moves neither linearity nor model agreement,
+   because the V-to-I loop drives its gate 0.13 to 0.15 V higher and keeps ictl within 0.1% of
+   the healthy stage over the span. It stays in the sign-off as a listed miss.
+
+Second circuit fault
+   The model's blocks are parametric fits: the input stage as vin/R with an offset, a mirror
+   ratio and a soft compression; the DAC as a ratio and an offset; the ring as a gain, an offset
+   and a deficit at low current. A slip that bends one block's curve outside its fitted form
+   should move model agreement, a slip that bends the whole chain should move linearity, and a
+   slip inside a loop or ahead of the trim moves neither. The candidates considered were:
+
+   * the V-to-I output mirror at l=1 in place of its long devices: the diode sits at its own
+     source-gate voltage and the output leg at the DAC diode's voltage, so drain-induced error
+     bends ictl by several percent at the bottom of the span, outside the fitted form (model
+     agreement, several percent);
+   * the replica's load typed as a regular PMOS in place of lvt: vc must fall by the threshold
+     difference, about 0.2 V, to hold the drop, and the loop runs out of range at high tails
+     (linearity, or a stopped ring);
+   * the replica's parallel resistor at half its length: the replica sets vc for a load that is
+     not the ring's, so the ring's swing departs from vsw by a tail-dependent amount (linearity
+     and the ring's fit, a few percent);
+   * the swing amplifier's inputs crossed: positive feedback sends vc to a rail and stops the
+     ring, which is a crash rather than a figure;
+   * the DAC diode typed as lvt, or R of the wider poly: the trim or the fitted R absorbs it,
+     and nothing moves.
+
+   The first three were run on the model bench at tt (scratch copies, ring and DAC extracted):
+
+   1. Replica load as a regular PMOS (netlist of the 16 uA input stage): the ring did not
+      oscillate at the first trim code, and the trim search stopped with no figure. A crash is
+      no catch.
+   2. Replica resistor at l=95 in place of l=190 (same netlist): the trim moved to code 28, and
+      the ring stopped at the next code, so the search again stopped with no figure.
+   3. Output mirror at l=1 (the 16 uA stage's 2:1 mirror, l=8): model agreement 4.71% at tt
+      (+4.71% at 0.11 V), INL 1.09%, against 0.68% and 1.15% without the fault. On the 9 uA
+      stage (1:1 mirror at l=6, fault at l=1), the model bench at the three corners gave model
+      agreement 6.22% at tt, 5.84% at ss_cold and 6.94% at ff_hot, each at 0.11 V, with the
+      fitted offset at -29.8 mV in place of about -2 mV, and INL 1.15, 1.86 and 1.37%.
+
+   The third is planted as tests/faults/output_mirror_short.patch and is caught by
+   model_agreement at every corner.
