@@ -29,8 +29,8 @@ xr_sw9 sw_8 sw_9 vssa sky130_fd_pr__res_high_po_0p35 l=17.5
 xr_sw10 sw_9 sw_10 vssa sky130_fd_pr__res_high_po_0p35 l=17.5
 xr_sw11 sw_10 vref vssa sky130_fd_pr__res_high_po_0p35 l=17.5
 
-* swing amplifier, 2 uA tail
-xmn_tail amp_common vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* swing amplifier, 1 uA tail
+xmn_tail amp_common vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pair and mirrors sized for under 3 mV of offset at one sigma
 xmn_plus up low amp_common vssa sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmn_minus down vref amp_common vssa sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
