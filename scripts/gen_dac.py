@@ -14,7 +14,7 @@ BITS = 5
 # 18 diode units put the drawn ring's trim codes at 27 C at 11 to 13 (ff), 16 to
 # 18 (tt) and 21 to 23 (ss) over 1.62 to 1.98 V, and mismatch samples at the two
 # ends of the range trim to 11 to 25
-DIODE_UNITS = 18
+DIODE_UNITS = 20
 
 # switches sit on the drain side and carry at most 16 units, so a short device
 # drops under 2 mV; l=0.5 keeps the off leakage out of the tail at ff_hot

@@ -15,18 +15,18 @@ xr_lp outp vdda vssa sky130_fd_pr__res_high_po_0p35 l=190 ; about 200 kOhm
 xr_ln outn vdda vssa sky130_fd_pr__res_high_po_0p35 l=190
 
 * self-excited devices
-xmp_dp outp gate_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_dp outp gate_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp_sp gate_p vc outp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_dn outn gate_n vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_dn outn gate_n vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp_sn gate_n vc outn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * swing enhancement, each side driven from the other output
 * The nmos shares the tail, so its positive feedback scales with the tail current and
 * completes every transition. The input pair must stay twice as wide as it, or a stage
 * can hold its state against its input. The pmos sees only vsw and hardly conducts.
-xmp_ep outp outn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_ep outp outn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmn_ep outp outn tail vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_en outn outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_en outn outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmn_en outn outp tail vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail and preset
