@@ -14,7 +14,7 @@ BITS = 5
 # 18 diode units put the drawn ring's trim codes at 27 C at 11 to 13 (ff), 16 to
 # 18 (tt) and 21 to 23 (ss) over 1.62 to 1.98 V, and mismatch samples at the two
 # ends of the range trim to 11 to 25
-DIODE_UNITS = 20
+DIODE_UNITS = 18
 
 # switches sit on the drain side and carry at most 16 units, so a short device
 # drops under 2 mV; l=0.5 keeps the off leakage out of the tail at ff_hot
@@ -23,6 +23,9 @@ SWITCH_L = 0.5
 
 # three ring stages and the replica half-cell of the swing loop
 STAGES = ("a", "b", "c", "r")
+
+# the replica runs at half a tail, so each of its units is two in series
+STACKED = ("r",)
 
 
 def fet(name, drain, gate, source, width, length):
@@ -35,6 +38,14 @@ def fet(name, drain, gate, source, width, length):
 
 def unit(name, drain, gate="ictl"):
     return fet(name, drain, gate, "vssa", UNIT_W, UNIT_L)
+
+
+def legs(name, drain, stacked):
+    if not stacked:
+        return [unit(name, drain)]
+    middle = name.removeprefix("xmn_")
+    return [fet(f"{name}_upper", drain, "ictl", middle, UNIT_W, UNIT_L),
+            fet(f"{name}_lower", middle, "ictl", "vssa", UNIT_W, UNIT_L)]
 
 
 def dummies(prefix):
@@ -56,10 +67,13 @@ def netlist(diode_units):
         tail = f"tail_{stage}"
         lines += ["", f"* group {stage}"]
         lines += dummies(f"xmn_dummy_{stage}")
-        lines += [unit(f"xmn_{stage}_base{index}", tail) for index in range(BASE_UNITS)]
+        stacked = stage in STACKED
+        for index in range(BASE_UNITS):
+            lines += legs(f"xmn_{stage}_base{index}", tail, stacked)
         for bit in range(BITS):
             leg = f"leg_{stage}{bit}"
-            lines += [unit(f"xmn_{stage}_bit{bit}_{index}", leg) for index in range(2 ** bit)]
+            for index in range(2 ** bit):
+                lines += legs(f"xmn_{stage}_bit{bit}_{index}", leg, stacked)
             lines.append(fet(f"xmn_{stage}_sw{bit}", tail, f"trim{bit}", leg, SWITCH_W, SWITCH_L))
 
     lines.append(".ends")
