@@ -23,19 +23,12 @@ vtail_r31 tail_r31 0 0.5
 .control
 set num_threads=1
 op
-foreach stage a b c
+foreach stage a b c r
   let zero = -i(vtail_{$stage}0) / 2.3u
   let full = -i(vtail_{$stage}31) / 2.3u
   echo "zero_scale = $&zero"
   echo "full_scale = $&full"
 end
-
-* The replica's units are stacked two high, so its tail is doubled here. The upper unit's
-* body effect leaves it about 8% short of half a tail, so it has figures of its own.
-let zero = -2 * i(vtail_r0) / 2.3u
-let full = -2 * i(vtail_r31) / 2.3u
-echo "replica_zero_scale = $&zero"
-echo "replica_full_scale = $&full"
 .endc
 
 .end

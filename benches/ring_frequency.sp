@@ -1,4 +1,4 @@
-AURVO ring oscillation frequency with every stage tail at 4 uA and the replica's at half
+AURVO ring oscillation frequency with every tail at 4 uA
 
 xring vdda vssa pd en vbp vbn tail_a tail_b tail_c tail_r outp outn aurvo_ring
 
@@ -12,7 +12,7 @@ vpd pd 0 0
 itail_a tail_a 0 4u
 itail_b tail_b 0 4u
 itail_c tail_c 0 4u
-itail_r tail_r 0 2u
+itail_r tail_r 0 4u
 ibias vdda vbn 2u
 xdiode vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ibp vbp 0 1u

@@ -6,27 +6,21 @@ set switch_w 1
 set switch_l 0.5
 set rows 12
 
-# legs and switches of the schematic; a leg whose source is not vssa is the
-# upper unit of a stack of two, and the unit below it is drawn with it
+# legs and switches of the schematic
 set counts [dict create]
-set stacks [dict create]
-set middles [dict create]
-set nets {}
 set switches {}
 set file [open $netlist]
 foreach line [split [read $file] \n] {
     if {![regexp {^xmn_\S+ (\S+) (\S+) (\S+) vssa } $line -> drain gate source]} continue
-    if {$gate eq "ictl" && [dict exists $middles $drain]} continue
     if {$gate eq "ictl"} {
-        if {$source eq "vssa"} { dict incr counts $drain } else { dict incr stacks $drain; dict set middles $source 1 }
-        if {$drain ni $nets} { lappend nets $drain }
+        dict incr counts $drain
     } elseif {[string match trim* $gate]} {
         lappend switches [list $drain $gate $source]
     }
 }
 close $file
-set odd_stacks [lmap net [dict keys $stacks] { expr {[dict get $stacks $net] % 2 ? $net : [continue]} }]
-set total [expr {[tcl::mathop::+ 0 {*}[dict values $counts]] + 2 * [tcl::mathop::+ 0 {*}[dict values $stacks]] + 2 * [llength $odd_stacks]}]
+set nets [dict keys $counts]
+set total [tcl::mathop::+ {*}[dict values $counts]]
 set columns [expr {($total + $rows - 1) / $rows}]
 set half [expr {$rows / 2}]
 
@@ -52,64 +46,15 @@ set tokens [lsort -real -index 0 $tokens]
 set odd {}
 foreach {first second} $singles { lappend odd [list 0 $first $second] }
 set spares [expr {($rows * $columns - $total - [llength $singles] % 2) / 2}]
-set grid [dict create]
-set blank [dict create]
-for {set row 0} {$row < $rows} {incr row} {
-    for {set column 0} {$column < $columns} {incr column} { dict set grid $row,$column "" }
-}
-
-# stacks take two cells of a column, the upper unit in the even row, and
-# their mirror pairs the same way; an odd stack goes next to the centre with
-# its mirror left empty, and the rest spread evenly over the array. The two
-# columns at each end stay single, because a row's ictl line runs in on metal3
-# left of its first leg, and so do the outer two rows, where the metal4 of the
-# last row's stacks would come too close to the next column.
-set stack_tokens {}
-dict for {net count} $stacks {
-    set pairs [expr {$count / 2}]
-    for {set i 0} {$i < $pairs} {incr i} { lappend stack_tokens [list [expr {($i + 0.5) / $pairs}] $net] }
-}
-set stack_tokens [lsort -real -index 0 $stack_tokens]
-set doubles {}
-for {set column 2} {$column < $columns - 2} {incr column} {
-    for {set row 2} {$row < $half} {incr row 2} {
-        set dy [expr {($row + 0.5 - ($rows - 1) / 2.0) * $pitch_y}]
-        set dx [expr {($column - ($columns - 1) / 2.0) * $pitch_x}]
-        lappend doubles [list [expr {hypot($dx, $dy)}] $row $column]
-    }
-}
-set taken {}
-foreach net $odd_stacks slot [lrange [lsort -real -index 0 $doubles] 0 [llength $odd_stacks]-1] {
-    lassign $slot - row column
-    dict set grid $row,$column "upper $net"
-    dict set grid [expr {$row + 1}],$column lower
-    lassign [mirror [expr {$row + 1}] $column] mirror_row mirror_column
-    lappend taken $slot
-    dict set blank $row,$column 1
-    dict set blank [expr {$row + 1}],$column 1
-    dict set blank $mirror_row,$mirror_column 1
-    dict set blank [expr {$mirror_row + 1}],$mirror_column 1
-}
-set doubles [lmap slot $doubles { expr {$slot in $taken ? [continue] : $slot} }]
-set count [llength $stack_tokens]
-foreach token $stack_tokens index [lmap k [lsearch -all $stack_tokens *] { expr {int(($k + 0.5) * [llength $doubles] / $count)} }] {
-    lassign [lindex $doubles $index] - row column
-    foreach cell [list [list $row $column] [mirror [expr {$row + 1}] $column]] {
-        lassign $cell upper_row upper_column
-        dict set grid $upper_row,$upper_column "upper [lindex $token 1]"
-        dict set grid [expr {$upper_row + 1}],$upper_column lower
-        dict set blank $upper_row,$upper_column 1
-        dict set blank [expr {$upper_row + 1}],$upper_column 1
-    }
-    dict set blank $row,$column 1
-}
 
 # odd legs pair up with each other in the cells nearest the centre, where
 # their offset costs least, and spare cells go to row ends as more dummies
 set free {}
+set grid [dict create]
 for {set row 0} {$row < $half} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
-        if {[dict exists $blank $row,$column]} continue
+        dict set grid $row,$column ""
+        dict set grid [join [mirror $row $column] ,] ""
         if {$column == $columns - 1 && $row < $spares} continue
         set dy [expr {($row - ($rows - 1) / 2.0) * $pitch_y}]
         set dx [expr {($column - ($columns - 1) / 2.0) * $pitch_x}]
@@ -155,15 +100,6 @@ proc tap {x1 y1 x2 y2} {
         set x1 [expr {($x1 + $x2) / 2 - 0.085}]; set x2 [expr {$x1 + 0.17}]
     }
     foreach layer {psubdiffcont viali} { rect $layer $x1 $y1 $x2 $y2 }
-}
-proc riser {x y} {
-    pad metal1 $x $y 0.26 0.32
-    pad via1 $x $y 0.26 0.26
-    pad metal2 $x $y 0.28 0.37
-    pad via2 $x $y 0.28 0.28
-    pad metal3 $x $y 0.5 0.5
-    pad via3 $x $y 0.32 0.32
-    pad metal4 $x $y 0.34 0.5
 }
 proc stack {x y top} {
     pad metal1 $x $y 0.32 0.32
@@ -220,23 +156,10 @@ for {set row -1} {$row <= $rows} {incr row} {
             continue
         }
         set tx [expr {$x + [track $row]}]
-        if {[lindex $net 0] eq "upper"} {
-            # source up to metal4, where the unit below joins it
-            riser [expr {$x - 2.145}] [expr {$y - 0.15}]
-            set net [lindex $net 1]
-        } else {
-            rect metal1 [expr {$x - 2.26}] [expr {$y - 1.0}] [expr {$x - 2.03}] [expr {$y + 0.055}]
-        }
+        rect metal1 [expr {$x - 2.26}] [expr {$y - 1.0}] [expr {$x - 2.03}] [expr {$y + 0.055}]
         rect metal1 [expr {$x + 2.03}] [expr {$y - 0.72}] [expr {$x + 2.26}] [expr {$y + 0.055}]
         rect metal1 [expr {min($tx - 0.16, $x + 2.03)}] [expr {$y - 0.72}] [expr {max($tx + 0.16, $x + 2.26)}] [expr {$y - 0.40}]
         pad via1 $tx [expr {$y - 0.56}] 0.26 0.26
-        if {$net eq "lower"} {
-            stack $tx [expr {$y - 0.56}] 4
-            set upper_y [expr {$y + $pitch_y - 0.15}]
-            rect metal4 [expr {$x - 2.315}] [expr {$y - 0.73}] [expr {$x - 1.975}] [expr {$upper_y + 0.25}]
-            rect metal4 [expr {$x - 2.315}] [expr {$y - 0.73}] [expr {$tx + 0.17}] [expr {$y - 0.39}]
-            continue
-        }
         lappend tracks [list $tx [expr {$y - 0.40}] $net]
     }
     if {$used eq ""} continue

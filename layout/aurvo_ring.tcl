@@ -1,5 +1,5 @@
 set gds build/layout/aurvo_ring.gds
-set load_piece_length 26
+set load_pieces 9
 set track_pitch 0.75
 set margin 1.5
 set cell_gap 3.0
@@ -13,7 +13,7 @@ set delay_pmos_pairs {{xmp_ep xmp_en} {xmp_sp xmp_sn} {xmp_dp xmp_dn} {xmp_lp xm
 
 # replica rows, left to right, the half cell in the order of a cell's left half
 set replica_nmos {xr_l xmn_ep xmn_in xmn_sw xmn_bleed xmn_keep* xmn_tail xmn_plus xmn_minus xmn_ref xr_sw* xmn_turn xmn_sink xmn_pd_inv xc_vc}
-set replica_pmos {xmp_l? xmp_d? xmp_s xmp_ep? xmp_offset xmp_up xmp_down xmp_source xmp_turn xmp_pd_inv xmp_pd_vc}
+set replica_pmos {xmp_l xmp_d xmp_s xmp_ep xmp_offset xmp_up xmp_down xmp_source xmp_turn xmp_pd_inv xmp_pd_vc}
 
 # channel slots, nmos side from the bottom, then pmos side. The ring nets sit
 # next to their rows with two free slots between them, because their wiring
@@ -157,7 +157,7 @@ proc element {netlist pattern row} {
         # joined below or above by metal1, the ends and gates get stubs
         set cell [mos_cell $model $params $row]
         lassign [contacts $cell] left middle right
-        set pitch [expr {max(1.5, [dict get $params w] + 1.1)}]
+        set pitch 1.5
         set terms {}
         set count [llength $names]
         for {set k 0} {$k < $count} {incr k} {
@@ -210,7 +210,7 @@ proc element {netlist pattern row} {
         set count [llength $names]
         set length [dict get $params l]
         if {$count == 1} {
-            set count [expr {2 * int(round(($length / $::load_piece_length - 1) / 2.0)) + 1}]
+            set count $::load_pieces
             set length [expr {double($length) / $count}]
         }
         set cell [generate "aurvo_ring_res_l[size_name [format %.3f $length]]_x$count" $model \

@@ -24,9 +24,6 @@ SWITCH_L = 0.5
 # three ring stages and the replica half-cell of the swing loop
 STAGES = ("a", "b", "c", "r")
 
-# the replica runs at half a tail, so each of its units is two in series
-STACKED = ("r",)
-
 
 def fet(name, drain, gate, source, width, length):
     area = 0.29 * width
@@ -38,14 +35,6 @@ def fet(name, drain, gate, source, width, length):
 
 def unit(name, drain, gate="ictl"):
     return fet(name, drain, gate, "vssa", UNIT_W, UNIT_L)
-
-
-def legs(name, drain, stacked):
-    if not stacked:
-        return [unit(name, drain)]
-    middle = name.removeprefix("xmn_")
-    return [fet(f"{name}_upper", drain, "ictl", middle, UNIT_W, UNIT_L),
-            fet(f"{name}_lower", middle, "ictl", "vssa", UNIT_W, UNIT_L)]
 
 
 def dummies(prefix):
@@ -67,13 +56,10 @@ def netlist(diode_units):
         tail = f"tail_{stage}"
         lines += ["", f"* group {stage}"]
         lines += dummies(f"xmn_dummy_{stage}")
-        stacked = stage in STACKED
-        for index in range(BASE_UNITS):
-            lines += legs(f"xmn_{stage}_base{index}", tail, stacked)
+        lines += [unit(f"xmn_{stage}_base{index}", tail) for index in range(BASE_UNITS)]
         for bit in range(BITS):
             leg = f"leg_{stage}{bit}"
-            for index in range(2 ** bit):
-                lines += legs(f"xmn_{stage}_bit{bit}_{index}", leg, stacked)
+            lines += [unit(f"xmn_{stage}_bit{bit}_{index}", leg) for index in range(2 ** bit)]
             lines.append(fet(f"xmn_{stage}_sw{bit}", tail, f"trim{bit}", leg, SWITCH_W, SWITCH_L))
 
     lines.append(".ends")

@@ -8,13 +8,13 @@ xmn_inn outp inn tail vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.3
 * symmetric loads
 * The replica sets vc so that the whole tail drops vsw across one side. The poly resistor
 * carries most of the lowest tail and keeps the load linear where the pmos alone would
-* leave triode, so the swing holds over the span. Below vsw/R the resistor alone drops
-* less than vsw and the loop loses its hold, so the resistor is long enough to keep the
-* lowest trimmed tail (0.1 V at ff_hot) above that floor.
+* leave triode, so the swing holds over the span. Below vsw/R the resistor alone drops less
+* than vsw and the loop loses its hold, so it is long enough to keep the lowest trimmed tail
+* (0.1 V at ff_hot) above that floor.
 xmp_lp outp vc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; vc stays near 0.26 V at 10.6 uA, ss 1.62 V 85 C
 xmp_ln outn vc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr_lp outp vdda vssa sky130_fd_pr__res_high_po_0p35 l=230 ; about 240 kOhm
-xr_ln outn vdda vssa sky130_fd_pr__res_high_po_0p35 l=230
+xr_lp outp vdda vssa sky130_fd_pr__res_high_po_0p35 l=210 ; about 210 kOhm
+xr_ln outn vdda vssa sky130_fd_pr__res_high_po_0p35 l=210
 
 * self-excited devices
 * At this swing they act mostly as capacitance on the outputs. l=1 instead of l=4 raised

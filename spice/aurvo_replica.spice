@@ -1,48 +1,40 @@
 .subckt aurvo_replica vdda vssa pd vbp vbn tail_r vc
 
-* low side of a delay cell at half a tail
-* every device of the side that carries the whole tail, with its gates where a switched cell
-* holds them. Every current of the side is half a cell's, so its fixed currents (tail offset,
-* keep-alive) scale with the DAC's stacked legs. The pmos devices are two of the cell's in
-* series rather than one twice as long, because at l=1 a longer device does not carry half.
-xmn_in low vdda tail_r vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn_ep low vdda tail_r vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_ep1 low vdda ep_1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_ep2 ep_1 vdda vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_l1 low vc load_1 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_l2 load_1 vc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr_l low vdda vssa sky130_fd_pr__res_high_po_0p35 l=460
-xmp_d1 low gate self_1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_d2 self_1 gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* low side of a delay cell
+* every device of the side that carries the whole tail, with its gates where a switched cell holds them
+xmn_in low vdda tail_r vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_ep low vdda tail_r vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_ep low vdda vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_l low vc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr_l low vdda vssa sky130_fd_pr__res_high_po_0p35 l=210
+xmp_d low gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp_s gate vc low vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_offset tail_r vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.8 l=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xmp_offset tail_r vbp vdda vdda sky130_fd_pr__pfet_01v8 w=3.6 l=4 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xmn_keep1 tail_r vbn keep_1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmn_keep2 keep_1 vbn keep_2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmn_keep3 keep_2 vbn keep_3 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmn_keep4 keep_3 vbn keep_4 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmn_keep5 keep_4 vbn keep_5 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmn_keep6 keep_5 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_keep3 keep_2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * swing reference, vdda - vsw
-* 1 uA from iref through nine 21.1 kOhm pieces gives 0.19 V, and both follow the poly sheet.
-* The replica's stacked DAC legs carry about 8% less than half a stage tail, so the cells
-* swing about 0.2 V (vsw) against the replica's 0.19 V.
+* 1 uA from iref through eleven 18.5 kOhm pieces gives vsw = 0.2 V; both follow the poly sheet
 xmn_ref vref vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr_sw1 vdda sw_1 vssa sky130_fd_pr__res_high_po_0p35 l=20.25
-xr_sw2 sw_1 sw_2 vssa sky130_fd_pr__res_high_po_0p35 l=20.25
-xr_sw3 sw_2 sw_3 vssa sky130_fd_pr__res_high_po_0p35 l=20.25
-xr_sw4 sw_3 sw_4 vssa sky130_fd_pr__res_high_po_0p35 l=20.25
-xr_sw5 sw_4 sw_5 vssa sky130_fd_pr__res_high_po_0p35 l=20.25
-xr_sw6 sw_5 sw_6 vssa sky130_fd_pr__res_high_po_0p35 l=20.25
-xr_sw7 sw_6 sw_7 vssa sky130_fd_pr__res_high_po_0p35 l=20.25
-xr_sw8 sw_7 sw_8 vssa sky130_fd_pr__res_high_po_0p35 l=20.25
-xr_sw9 sw_8 vref vssa sky130_fd_pr__res_high_po_0p35 l=20.25
+xr_sw1 vdda sw_1 vssa sky130_fd_pr__res_high_po_0p35 l=17.5
+xr_sw2 sw_1 sw_2 vssa sky130_fd_pr__res_high_po_0p35 l=17.5
+xr_sw3 sw_2 sw_3 vssa sky130_fd_pr__res_high_po_0p35 l=17.5
+xr_sw4 sw_3 sw_4 vssa sky130_fd_pr__res_high_po_0p35 l=17.5
+xr_sw5 sw_4 sw_5 vssa sky130_fd_pr__res_high_po_0p35 l=17.5
+xr_sw6 sw_5 sw_6 vssa sky130_fd_pr__res_high_po_0p35 l=17.5
+xr_sw7 sw_6 sw_7 vssa sky130_fd_pr__res_high_po_0p35 l=17.5
+xr_sw8 sw_7 sw_8 vssa sky130_fd_pr__res_high_po_0p35 l=17.5
+xr_sw9 sw_8 sw_9 vssa sky130_fd_pr__res_high_po_0p35 l=17.5
+xr_sw10 sw_9 sw_10 vssa sky130_fd_pr__res_high_po_0p35 l=17.5
+xr_sw11 sw_10 vref vssa sky130_fd_pr__res_high_po_0p35 l=17.5
 
 * swing amplifier, 1 uA tail
 xmn_tail amp_common vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pair and mirrors sized for under 3 mV of offset at one sigma
-xmn_plus up low amp_common vssa sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn_minus down vref amp_common vssa sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* mirrors sized for under 3 mV of offset at one sigma. The pair is half as wide, because its
+* gate capacitance on the low node sets the loop's second pole.
+xmn_plus up low amp_common vssa sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn_minus down vref amp_common vssa sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmp_up up up vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_down down down vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_source vc up vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -57,5 +49,5 @@ xmn_pd_inv pd_b pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122
 xmp_pd_inv pd_b pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * loop pole and ring kicks
-xc_vc vc vssa sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xc_vc vc vssa sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 .ends
