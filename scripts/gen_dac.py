@@ -11,9 +11,9 @@ UNIT_L = 4
 BASE_UNITS = 28
 BITS = 5
 
-# 18 diode units put the drawn ring's trim codes at 27 C at 11 to 13 (ff), 16 to
-# 18 (tt) and 21 to 23 (ss) over 1.62 to 1.98 V, and mismatch samples at the two
-# ends of the range trim to 11 to 25
+# 18 diode units put the drawn ring's trim codes at 27 C at 13 to 15 (tt) over
+# 1.62 to 1.98 V, 10 at ff and 1.62 V and 17 at ss and 1.98 V. With 19 units the
+# full-scale ratio falls under the 3.1 that the DAC's own row asks for.
 DIODE_UNITS = 18
 
 # switches sit on the drain side and carry at most 16 units, so a short device
