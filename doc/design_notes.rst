@@ -689,3 +689,46 @@ Second circuit fault
 
    The third is planted as tests/faults/output_mirror_short.patch and is caught by
    model_agreement at every corner.
+
+Power-down and current cuts
+---------------------------
+
+The architecture's power table starts from 54.1 uA at tt (bias 0.9, input stage 16.0, ring 29.7,
+converter 7.6 uA). The entries below give each cut that was tried, kept or not. Figures of the
+ring come from the project benches with the ring and the DAC extracted, and the ring's own
+current from a scratch deck on those netlists.
+
+Ring timing capacitance
+   The swing-enhancing PMOS and the self-excited drain devices of each cell and of the replica
+   went from l=4 to l=1. They act mostly as capacitance at this swing, and the ring at the same
+   tail runs about 8% faster (ring_frequency_at_4ua 23.2, 21.7 and 25.3 MHz at tt, ss_cold and
+   ff_hot, against 21.4, 19.9 and 23.3 MHz). Shortening the poly loads to l=140 or the devices
+   to l=0.5 changed the frequency by under 1% and was not kept. The trim codes at 27 C moved
+   down by about three (13 to 15 at tt over 1.62 to 1.98 V, 10 at ff with 1.62 V, 17 at ss with
+   1.98 V). Recentring them with 19 or 20 DAC diode units failed the DAC's own ratio row (3.03
+   to 3.08 at 19 units against at least 3.1), so the diode keeps 18 units.
+
+Swing at ff_hot after the cut
+   With the lower tails the 0.1 V point at ff_hot fell under the floor that the parallel
+   resistor sets (vsw/R), and vc recovered slowly at the next input step. The swing variation
+   rose to 24.4% at ff_hot with the 1 uA amplifier, and still 16.0% with the 2 uA amplifier and
+   17.2% with a 13 um vc capacitor. The poly loads went to l=210 (about 210 kOhm), which gives
+   10.1%. Loads of l=230 gave 4.9% but cost the swing loop its margin (35 to 49 degrees with a
+   10 um capacitor), so 210 is the compromise, with the amplifier's pair narrowed to 3/2 to
+   take its capacitance off the replica's low node.
+
+Swing amplifier
+   The amplifier's tail went from 2 to 1 uA and its vc capacitor from 18 to 13 um. The
+   amplifier and its reference drew about 5 uA rather than the 3 uA of the power table, because
+   its output branches carry current too. With the keep-alive tails the loop's fixed currents
+   are now 3.3 uA (5.5 uA before).
+
+Replica at half a tail (tried, not kept)
+   The replica's DAC group was stacked two high (its layout passed DRC and LVS), with its load,
+   resistor, pair, swing-enhancing devices, tail offset and keep-alive scaled. The stacked legs
+   carried 0.46 to 0.53 of a tail over the range on the schematic rather than half, and the
+   swing rose to about 0.46 V until vsw was trimmed to 0.19 V. The swing loop then needed the
+   18 um capacitor for 69 to 84 degrees, and with it the swing at ff_hot varied by 20.4%. A 13 um
+   capacitor with a 3/2 pair gave 62 degrees and 15.5%, and an 11 um one with a 2/2 pair 57
+   degrees. The doubled resistor and the amplifier's input capacitance lower the low node's
+   pole, as the design review expected, and the replica stays at a full tail.
