@@ -732,3 +732,38 @@ Replica at half a tail (tried, not kept)
    capacitor with a 3/2 pair gave 62 degrees and 15.5%, and an 11 um one with a 2/2 pair 57
    degrees. The doubled resistor and the amplifier's input capacitance lower the low node's
    pole, as the design review expected, and the replica stays at a full tail.
+
+Input stage at 9 uA
+   The followers run at about 1 uA each and the OTA's stages at 1.5 uA each, and R is 147 kOhm
+   (four pieces of l=36) with a 1:1 output mirror, so ictl is what it was. The stage draws 9.1
+   uA at tt, 8.1 uA at ss_cold and 10.4 uA at ff_hot at 0.35 V (idd bench). Four sizes failed on
+   the way (scratch decks of the stage, bias and DAC, schematic):
+
+   1. One w8 l4 source per follower gave 6.1 mV of offset at one sigma. Two w8 l8 sources per
+      side give 4.2 mV over 60 mismatch samples at tt (4.18 mV for the 16 uA stage).
+   2. The 0.8 pF Miller capacitor of the 16 uA stage left the loop 0.41 to 0.90 us from 1% after
+      a step between 0.1 and 0.6 V. At 0.5 pF it takes 0.23 to 0.71 us with 69 to 77 degrees.
+   3. The output mirror at w16 l8 took 0.93 to 1.13 us to bring ictl within 1% on a falling
+      step. At w12 l6 it takes 0.38 to 0.82 us.
+   4. With pd high and before the clamp of the node first, ss_cold drew 366 nA at 0.35 V and
+      17.6 uA with vin at vdda, because a floating first turned the second stage on into the
+      gate clamp. first is now held at vdda with pd.
+
+   The model bench at tt then gave 1.01% INL (1.15% before) and 0.90% model agreement. The
+   mirror's W/L of 2, which the current limit needs for headroom at ss_cold, leaves ictl 0.95%
+   higher than the 16 uA stage at 0.1 V and 0.13% at 0.6 V.
+
+DAC line after pd
+   The DAC line carries 254 unit gates on ictl (18 diode units and 59 for each of the four
+   tails), about 3.6 pF, and 3.9 pF with 10% for wiring. At 0.1 V, ss_cold, an ictl of 0.64 uA
+   charges it to the diode's 0.645 V in about 4.0 us, and it settles to 1% with a time constant
+   of about 0.16 us. A transient of the whole macro at ss_cold with en low put the line within
+   1% of its current 6.6 us after pd falls, about 2.5 us of which is vbp coming off vdda, so no
+   kick into ictl is needed for the 8 us between pd and en.
+
+Pass device with iref absent
+   A detector that pulls the pass gate low when vbn is missing needs a weak always-on pull-up.
+   A pfet of w0.42 l20 is outside the kit's model bins at ss, and at l=8 to 15 it pulled 0.4 to
+   1.6 uA. The R path is instead fed through the current limit, whose gates are on vbp, so with
+   iref absent vbp rises to vdda and the limit cuts the path whatever the floating pass gate
+   does. The macro then draws 0.03 to 0.22 uA (iref_absent_current).
