@@ -53,7 +53,8 @@ xr_c r2 r3 vssa sky130_fd_pr__res_high_po_0p35 l=36
 xr_d r3 vssa vssa sky130_fd_pr__res_high_po_0p35 l=36
 
 * current limit for both mirror sides, 22 units on a bias line of their own
-* the reference is a stack of four units of the iref diode, because a single narrow nmos copies iref with a ratio that moves by 14% over the corners.
+* the reference is four units of the iref diode in series, about iref/4.5, so the limit follows iref and the poly sheet like vin/R.
+* a single w=1 copy of the w=2 diode, as in the bias, would move its ratio by 14% over the corners.
 * below the limit these sit in triode and the loop still forces vin/R, so the span is not touched.
 * with iref missing limit_bias rises to vdda and the units cut the r path, whatever the floating pass gate does.
 xmn_limit_ref_a limit_bias vbn limit_stack1 vssa sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
