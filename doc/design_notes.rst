@@ -767,3 +767,30 @@ Pass device with iref absent
    1.6 uA. The R path is instead fed through the current limit, whose gates are on vbp, so with
    iref absent vbp rises to vdda and the limit cuts the path whatever the floating pass gate
    does. The macro then draws 0.03 to 0.22 uA (iref_absent_current).
+
+Current limit above the span
+   Above the span ictl is limited by PMOS units between vdda and the output mirror's sources.
+   Below the limit they sit in triode and the loop still forces vin/R, so the span does not
+   move (ictl within 0.06% of the unlimited stage from 0.1 to 0.6 V at every corner). The
+   attempts, each a scratch sweep of the input stage with the bias and the DAC (schematic) and
+   then the idd bench:
+
+   1. 9 units of w8 l4 on vbp: each carried 0.88 uA rather than 1 uA, and ictl was already
+      limited at 0.6 V (6.3% low at tt).
+   2. 11.5 units on vbp: ictl(vdda)/ictl(0.6 V) of 1.236 at tt, 1.068 at ss_cold and 1.305 at
+      ff_hot, and over_range_current 1.163, 1.050 and 1.211. The spread came mostly from the
+      bias's NMOS copy (xmn_bp, w1) of the w2 iref diode, which gives 0.408, 0.442 and 0.467 of
+      iref at ss_cold, tt and ff_hot. vdda adds about 1% for each 0.18 V.
+   3. An lvt limit fed from its own NMOS reference: the unit-to-ictl ratio spread by 19% over the
+      corners, and ss_cold limited inside the span.
+   4. Long units (12 of w16 l8) on vbp: 1.124, 1.045 and 1.153, so ss_cold fell under the ratio
+      of about 1.05 that the code 255 at vdda needs, and about 13 pF on vbp put the wake near
+      14 us. At ss_cold and 1.62 V the limit has only about 0.1 V across it, which leaves no
+      room for a cascode.
+
+   The limit now has a gate line of its own: four NMOS in series, each like the iref diode, on
+   vbn copy iref/4.5 (0.44 uA at tt) into a PMOS diode, and 22 units of w8 l4 mirror it. The
+   four-high stack copies 0.226, 0.219 and 0.215 of iref at the three corners. The ictl ratio is
+   1.158, 1.097 and 1.139, and over_range_current 1.118, 1.069 and 1.097 at tt, ss_cold and
+   ff_hot (idd bench). With iref absent or pd high the line rises to vdda and the units cut the
+   R path, as before. It costs 0.44 uA (9.56 uA for the stage at tt).
