@@ -1,7 +1,7 @@
 .subckt aurvo_d2c vdda vssa en vbn inp inn fout
 
 * tail
-xmn_tail tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3 uA, for matching at 110 MHz
+xmn_tail tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 uA, for matching at 110 MHz
 xmn_sw common en tail vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair, diode loads
@@ -13,13 +13,13 @@ xmp_left left left vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 
 xmp_right right right vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output mirrors, 2 to 1
-* amp rises through one mirror and falls through two. Drain-induced gain in xmp_turn leaves the
-* pull-down about 13% strong, which makes up for the extra mirror's delay at 110 MHz at the
-* cost of 4 to 12 mV of input offset.
+* amp rises through one mirror and falls through two. xmn_down is drawn 7.5% wider than 2 to 1,
+* which with the drain-induced gain in xmp_turn makes up for the extra mirror's delay and
+* centres the duty spread over mismatch at ff_hot, at the cost of a few mV of input offset.
 xmp_up amp left vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_turn turn right vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_turn turn turn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmn_down amp turn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_down amp turn vssa vssa sky130_fd_pr__nfet_01v8 w=1.075 l=0.5 nf=1 ad=0.312 as=0.312 pd=2.73 ps=2.73
 
 * hold, en low keeps amp high and fout low
 xmp_hold amp en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
