@@ -47,11 +47,10 @@ sim: setup spice/aurvo_dac.spice layout
 trim: setup spice/aurvo_dac.spice layout
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
-# the four windows run side by side; the slow-hot condition of the convert rows is left to the
-# sign-off
+# the slow-hot condition of the convert rows is left to the sign-off
 convert: setup spice/aurvo_dac.spice layout
 	rm -rf build/convert
-	AURVO_CONVERT_JOBS=4 signoff sim $(CONFIG) convert --corner tt --at temp=27 --samples 0 \
+	signoff sim $(CONFIG) convert --corner tt --at temp=27 --samples 0 \
 	    -j 1 --out build/convert
 	@grep -h "^code at" build/convert/spec/convert/tt*/command.log
 

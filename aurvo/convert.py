@@ -1,4 +1,10 @@
-"""Whole-circuit conversion: the macro in ngspice, the counter RTL in Icarus through d_cosim."""
+"""Whole-circuit conversion: the macro in ngspice, the counter RTL in Icarus on its logic edges.
+
+Nothing flows back from the counter to the macro, so the counter runs after each transistor
+run on the edges of fout, clk, rst_n and en taken at half the supply, as a logic input would
+take them. Co-simulating it in the transient instead cut every analog step at each edge and
+cost more than the macro itself.
+"""
 
 import os
 import re
@@ -6,7 +12,7 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from aurvo import bench, circuit, ngspice
+from aurvo import bench, circuit, measure, ngspice
 
 CLOCK_PERIOD = 1e-6
 CLOCK_START = 0.1e-6
@@ -21,8 +27,8 @@ SAMPLE_LAG = 2 * CLOCK_PERIOD
 INPUTS = (0.35, 0.6, 0.1, 1.0)
 # once its window has closed, the input drops to the slowest ring until the code is out
 REST_V = 0.1
-# each input is the first window of a run of its own; make convert runs them side by side
-JOBS = int(os.environ.get("AURVO_CONVERT_JOBS", "1"))
+# each input is the first window of a run of its own, and the four run side by side
+JOBS = int(os.environ.get("AURVO_CONVERT_JOBS", "4"))
 CODE_LINE = re.compile(r"^code (\d+) at (\d+) ns$", re.M)
 
 COUNTER_LINES = """
@@ -31,22 +37,43 @@ vclock clk_drive 0 pulse(0 {{vdd}} {clock_start:g} 0.2n 0.2n {half:g} {period:g}
 xclockdriver clk_drive 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
 vreset reset_drive 0 pwl(0 {{vdd}} 50n {{vdd}} 50.2n 0 1u 0 1.0002u {{vdd}})
 xresetdriver reset_drive 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2
-
-* counter in Icarus; one threshold, so no unknown band doubles an edge
-abridge [fbuf clk rst_n en] [fout_d clk_d rst_n_d en_d] to_digital
-.model to_digital adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=20p fall_delay=20p
-acounter [fout_d clk_d rst_n_d en_d] [code7 code6 code5 code4 code3 code2 code1 code0 valid] counter
-.model counter d_cosim simulation="ivlng" sim_args=["cosim_counter"] delay=100p
 """
+# the counter's pins in the order of benches/replay_counter.sv
+LOGIC_PINS = ("fbuf", "clk", "rst_n", "en")
+# a logic input's delay
+INPUT_DELAY_S = 20e-12
 
 
 def compile_counter(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    sources = [circuit.ROOT / "rtl" / "aurvo_counter.sv", circuit.ROOT / "benches" / "cosim_counter.sv"]
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "cosim_counter"),
+    sources = [circuit.ROOT / "rtl" / "aurvo_counter.sv", circuit.ROOT / "benches" / "replay_counter.sv"]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "replay_counter"),
                              *map(str, sources)], capture_output=True, text=True)
     if result.returncode != 0:
         raise ngspice.SimulationError(f"iverilog failed: {result.stderr.strip()}")
+
+
+def logic_events(waves, level):
+    """Every edge of the counter's pins as (time in ps, pin, level), in time order."""
+    events = []
+    time = waves["time"]
+    for pin, name in enumerate(LOGIC_PINS):
+        for edge, value in (("rise", 1), ("fall", 0)):
+            for at in measure.crossings(time, waves[f"v({name})"], level, edge):
+                events.append((round((at + INPUT_DELAY_S) * 1e12), pin, value))
+    events.sort()
+    return events
+
+
+def count(folder, events):
+    """The counter's codes on the given edges, as (code, ns) pairs."""
+    (folder / "events.txt").write_text("".join(f"{t} {pin} {value}\n" for t, pin, value in events))
+    ran = subprocess.run(["vvp", "-n", "replay_counter"], cwd=folder, capture_output=True,
+                         text=True, timeout=300)
+    (folder / "counter.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0 or "done" not in ran.stdout.split() or "error" in ran.stdout:
+        raise ngspice.SimulationError(f"counter replay failed; see {folder / 'counter.log'}")
+    return [(int(value), int(time)) for value, time in CODE_LINE.findall(ran.stdout)]
 
 
 def window(setting, code, vin, extra):
@@ -55,10 +82,12 @@ def window(setting, code, vin, extra):
     compile_counter(folder)
     points = circuit.steps((vin, REST_V), FIRST_WINDOW - SAMPLE_LAG + WINDOW, WINDOW)
     stop = FIRST_WINDOW + WINDOW + 0.6 * CLOCK_PERIOD
-    text = circuit.deck(setting, setting.temp, code, points, EN_RISE, stop, ["v(fbuf)"],
+    save = [f"v({name})" for name in LOGIC_PINS]
+    text = circuit.deck(setting, setting.temp, code, points, EN_RISE, stop, save,
                         step=1e-9, extra=extra)
-    log = ngspice.run(text, folder, "bench", timeout_s=1500)
-    codes = [(int(value), int(time)) for value, time in CODE_LINE.findall(log)]
+    ngspice.run(text, folder, "bench", timeout_s=1500)
+    waves = ngspice.read_raw(folder / "bench.raw")
+    codes = count(folder, logic_events(waves, setting.vdd / 2))
     if len(codes) != 1:
         raise ngspice.SimulationError(f"{folder}: {len(codes)} codes from the counter, 1 expected")
     return codes[0]

@@ -376,6 +376,13 @@ Reset never seen
    simulator saw no falling edge, and the ring-side flip-flops were never reset because fout is
    still during reset. The benches start rst_n high and pull it low at 50 ns.
 
+Co-simulation cost
+   With the counter co-simulated in the transient (d_cosim with Icarus behind an adc_bridge),
+   one conversion window at 0.35 V took 145 s on one core, and 60 s with the counter lines
+   removed from the same deck. Each logic edge restarted the analog time step. The counter
+   drives nothing in the macro, so it now runs in Icarus after each transistor run, on the
+   edges of fout, clk, rst_n and en taken at half the supply with the bridge's 20 ps delay.
+
 Edges counted twice
    With adc_bridge thresholds at 0.45 and 0.55 of the supply the bridge passed an unknown level
    between them, and the logic counted both 0 to x and x to 1 as rising edges. Both thresholds

@@ -5,7 +5,10 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
 parameters. Each finding below names the failing case, the fix that went into the architecture,
 and the run that shows it closed. A second reading of the plan added R11. The change that added
 the swing loop was reviewed in the same way and added R12 to R19, of which R18 and R19 come from
-reading the first netlist's transfer waveforms. The last column gives the result of the latest
+reading the first netlist's transfer waveforms. The change that added power-down and the current
+cuts was reviewed in the same way and added R21 to R25, of which R25 also comes from runs of the
+netlist of the time (R20 and R24 concern the chopped input, which is not built yet). The last
+column gives the result of the latest
 ``signoff run signoff/aurvo.toml``, with the ring and the DAC extracted from their drawn layouts
 and the other blocks as schematics, at the typical corner unless a corner is named.
 
@@ -171,3 +174,45 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - gain at every corner, the design notes
      - Gain 79.0 to 80.7 MHz/V at its least. Without the swing-enhancing PMOS the ring runs 7% faster, and
        without the self-excited devices 10% faster, at 3 uA at tt.
+   * - R21
+     - A replica at a quarter of a tail that scales its DAC group, load and pair but not its
+       tail offset or keep-alive leaves it too little current at ss_cold, 0.1 V, and vc goes to
+       vdda. With every current scaled, the swing amplifier's input capacitance on the
+       replica's low node does not scale, and the loop's margin falls toward 45 to 51 degrees.
+     - major
+     - A replica at half a tail with every current scaled, taken only if the swing loop keeps
+       60 degrees at every corner and at ss, 1.62 V, 85 °C.
+     - stability_swing and swing at every corner, the slow-hot rows
+     - Not taken. A half replica on stacked DAC legs kept 62 degrees only with a loop too slow
+       for the swing row at ff_hot (15.5%), and 57 degrees with a smaller capacitor (design
+       notes, Replica at half a tail). The replica keeps a full tail.
+   * - R22
+     - Stacked replica legs put about 431 units (6 pF) on ictl, which at ss_cold, 0.1 V takes
+       about 8.8 us to settle after pd falls, over the 8 us before en. The first wake bench also
+       held en high through pd, which the ports forbid.
+     - major
+     - The DAC line is budgeted from the netlist; a pd-released kick into ictl is allowed. The
+       wake bench holds en low through pd, raises en 8 us after pd falls and judges the start-up
+       as the startup row does.
+     - wake at every corner (idd bench)
+     - RESULT_R22
+   * - R23
+     - A converter cut to a 2 uA tail spreads its duty by about 8.5% at one sigma, and ten
+       samples at ff_hot near 110 MHz already read 39.7% with the 3 uA tail. The power table
+       also left 2.5 uA of the measured current unassigned.
+     - major
+     - A ten-sample duty row at ff_hot first; the converter is cut only while it holds. The
+       budget starts from a measurement of each block on a supply of its own.
+     - converter_duty_mismatch, supply_current_budget and _fast, the block table in the
+       datasheet
+     - RESULT_R23
+   * - R25
+     - With iref absent and pd low the OTA's tail and sink are off, the pass device turns fully
+       on and ictl runs to its limit: 87 uA at tt and 119 uA at ff_hot. With vin at vdda the
+       macro drew 111 uA at tt.
+     - major
+     - The V-to-I defaults off without its bias, ictl is limited just above the span, and pd
+       stops every current.
+     - iref_absent_current, over_range_current, over_range_code_at_vdda and pd_current at every
+       corner (idd bench)
+     - RESULT_R25

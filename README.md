@@ -93,7 +93,7 @@ make test
 Both need the `signoff` command, which is a required tool of this project: it runs every bench
 at each corner, holds each figure to the specification and gives the verdict. Only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending. The machine also needs ngspice 45 with its Icarus co-simulation library,
+signoff/pending. The machine also needs ngspice 45,
 Icarus Verilog, Magic, netgen and KLayout, the sky130A PDK under $PDK_ROOT, OpenROAD, Yosys and
 the OpenROAD flow scripts under $FLOW_HOME for the counter's flow, and Python 3 with NumPy.
 `make setup` makes a virtual environment in build/ with pytest; `make plots` adds matplotlib
@@ -142,7 +142,7 @@ changed, so a mismatch sample is trimmed on its own devices.
 | aurvo/ | trim, benches, model fitting and measurement code in Python |
 | layout/ | the Magic scripts of the drawn ring and DAC |
 | flow/ | the counter's settings and constraints for the stock OpenROAD flow |
-| benches/ | the loop-gain and block decks, the counter's co-simulation wrapper and the model and counter testbenches |
+| benches/ | the loop-gain and block decks, the counter's replay wrapper and the model and counter testbenches |
 | scripts/ | the DAC netlist generator, the layout picture script and the datasheet and model record scripts |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run outside CI |
