@@ -801,3 +801,23 @@ Current limit above the span
    1.158, 1.097 and 1.139, and over_range_current 1.118, 1.069 and 1.097 at tt, ss_cold and
    ff_hot (idd bench). With iref absent or pd high the line rises to vdda and the units cut the
    R path, as before. It costs 0.44 uA (9.56 uA for the stage at tt).
+
+Supply current against its budget
+   The architecture's budget is at most 38 uA at tt and 44 uA at ff_hot. The cuts that kept
+   every met row bring the macro from 54.6 uA to 45.7 uA at tt, and from 59.8 to 50.3 uA at
+   ff_hot (idd bench, ring and DAC extracted): the input stage from 16.0 to 9.6 uA, the ring
+   with its replica and swing loop from 30.2 to 25.9 uA, while the converter rose from 7.6 to
+   9.8 uA to hold its ten-sample duty row with the faster ring (see Converter current against
+   mismatch). Both budget rows stay open. The three attempts at the cuts that the budget needs
+   were:
+
+   1. The replica at half a tail (see Replica at half a tail): the swing loop kept 60 degrees
+      only with a capacitor that left the swing at ff_hot at 15.5 to 20.4%, over the swing row.
+   2. The converter at 5 uA, with a 2 uA tail and with a tail that follows the ring's: 37.4 to
+      63.1% and 43.0 to 63.4% over the ten samples at ff_hot, so the duty row failed.
+   3. More of the ring's timing capacitance, with the loads at l=230 or l=140 and the devices at
+      l=0.5: the loads at l=230 cost the swing loop its margin (35 to 49 degrees), and the
+      others changed the frequency by under 1%. Recentring the DAC's codes for lower tails
+      with 19 or 20 diode units failed the DAC's ratio row.
+
+   The remaining gap is about the converter's 9.8 uA and the replica's full tail (5.8 uA).
