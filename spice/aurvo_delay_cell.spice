@@ -39,7 +39,7 @@ xmn_en outn outp tail vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.1
 * so that node sits at its running level and the stage is held at a small differential. The
 * tail is never switched, and nothing on it has to settle at en.
 xmn_preset outp en_b tail vssa sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmn_balance outn en_b tail vssa sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; the 2:1 split sets the first period within 2%
+xmn_balance outn en_b tail vssa sky130_fd_pr__nfet_01v8 w=4.8 l=0.25 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; the 5:2 split centres the first period over mismatch
 xmp_enb en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmn_enb en_b en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
