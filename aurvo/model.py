@@ -3,6 +3,7 @@
 import csv
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -27,8 +28,12 @@ def _pass_current(name):
     return f"@m.xinput.{name}.m{PASS_MODEL}[id]"
 
 
-def block_sweep(setting, code):
-    """ictl against vin into the dac at the trimmed code, with the ring held by en low."""
+def block_sweep(setting, code, sweep=None, name="blocks"):
+    """ictl against vin into the dac at the trimmed code, with the ring held by en low.
+
+    sweep is (start, stop, step) of vin, from 0 V to vdda by default.
+    """
+    start, stop, step = sweep or (0, setting.vdd, SWEEP_STEP)
     vectors = ["i(vmeter_ictl)", "v(xinput.top)"] + [_pass_current(name) for name in PASS_DEVICES]
     text = f"""aurvo block curves
 {circuit.header_at(setting, setting.temp)}
@@ -52,12 +57,12 @@ xd2c vdda 0 en iref outp outn fout aurvo_d2c
 set num_threads=1
 set filetype=binary
 save {' '.join(vectors)}
-dc vinput 0 {setting.vdd:g} {SWEEP_STEP:g}
+dc vinput {start:g} {stop:g} {step:g}
 write bench.raw {' '.join(vectors)}
 .endc
 .end
 """
-    folder = setting.folder / "blocks"
+    folder = setting.folder / name
     ngspice.run(text, folder, "bench", timeout_s=600)
     waves = ngspice.read_raw(folder / "bench.raw")
     vin = waves.get("v(v-sweep)", waves.get("v-sweep"))
@@ -214,17 +219,32 @@ def write_csv(path, header, rows):
 def model(setting):
     code = bench.trimmed(setting)
 
+    # the whole chain in transistors needs only the trim, so it runs beside the block curves
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        chain_run = pool.submit(chain, setting, code)
+        results = fitted_model(setting, code, chain_run)
+    return results
+
+
+def fitted_model(setting, code, chain_run):
+    # the ring's curve spans the control currents at the ends of the span, so those two points
+    # come first and the ring runs beside the input stage's whole sweep
+    ends = block_sweep(setting, code, (SPAN[0], SPAN[1], SPAN[1] - SPAN[0]), "span_ends")
+    if not np.allclose(ends["vin"], SPAN):
+        raise ngspice.SimulationError(f"span end points at {ends['vin']} V")
+    controls = np.geomspace(ends["ictl"][0], 1.03 * ends["ictl"][1], RING_POINTS)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        ring_run = pool.submit(ring_curve, setting, code, controls)
+        sweep = block_sweep(setting, code)
+        tails, frequencies = ring_run.result()
+
     # input stage
-    sweep = block_sweep(setting, code)
     vin = sweep["vin"]
     inside = (vin >= SPAN[0] - 1e-9) & (vin <= SPAN[1] + 1e-9)
     resistance = float(np.mean(sweep["top"][inside] / sweep["pass"][inside]))
     stage = fit.input_stage(vin, sweep["ictl"], resistance, SPAN)
 
     # dac and ring over the control currents that the span gives at this corner
-    span_ictl = np.interp(SPAN, vin, sweep["ictl"])
-    controls = np.geomspace(span_ictl[0], 1.03 * span_ictl[1], RING_POINTS)
-    tails, frequencies = ring_curve(setting, code, controls)
     m0, dac_offset = fit.dac(controls, tails, code, (0, np.inf))
     ratio = m0 * (1 + code / fit.DAC_STEPS)
     ring = fit.ring(tails, frequencies)
@@ -250,7 +270,7 @@ def model(setting):
     inl = measure.inl_pct_fs(ramp, codes)
 
     # whole chain in transistors
-    measured = chain(setting, code)
+    measured = chain_run.result()
     errors = []
     for vin_point, frequency in zip(CHAIN_INPUTS, measured):
         predicted = points[round(vin_point, 6)]

@@ -730,6 +730,18 @@ Swing amplifier
    its output branches carry current too. With the keep-alive tails the loop's fixed currents
    are now 3.3 uA (5.5 uA before).
 
+Start-up over mismatch after the cut
+   With the lighter cells, one of the ten mismatch samples at tt (startup_mismatch, sample 3,
+   a slow sample with a settled period of 150.3 ns at 0.1 V) started in 307.8 ns: its first
+   period was 7.7% short, so the end of the second period counted. The first-period errors of
+   the ten samples ran from -7.7 to +0.8%. A narrower balance device lengthens the first period
+   by about 1.5% for each 0.2 um, and at any one split the samples still spread over about
+   7%, so the split can only centre the spread. Single-sample scratch runs of the extracted
+   netlist gave, for samples 3 and 5: -3.7 and +3.1% at 12/5, -3.0 and +3.3% at 12/4.8, -0.7
+   and +4.8% at 12/4 (sample 5 too close to 5%), and -3.4 and +3.9% at 16/6.7, which adds
+   capacitance without narrowing the spread. The balance device is 4.8 um against the 12 um
+   preset, and the ten samples start in 108.9 to 165.4 ns (first periods -3.1 to +2.7%).
+
 Replica at half a tail (tried, not kept)
    The replica's DAC group was stacked two high (its layout passed DRC and LVS), with its load,
    resistor, pair, swing-enhancing devices, tail offset and keep-alive scaled. The stacked legs
