@@ -233,10 +233,17 @@ def fitted_model(setting, code, chain_run):
     if not np.allclose(ends["vin"], SPAN):
         raise ngspice.SimulationError(f"span end points at {ends['vin']} V")
     controls = np.geomspace(ends["ictl"][0], 1.03 * ends["ictl"][1], RING_POINTS)
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    # the input sweep converges slowly point by point, so its two halves run side by side too
+    steps = int(round(setting.vdd / SWEEP_STEP))
+    middle = (steps // 2) * SWEEP_STEP
+    with ThreadPoolExecutor(max_workers=2) as pool:
         ring_run = pool.submit(ring_curve, setting, code, controls)
-        sweep = block_sweep(setting, code)
+        upper_run = pool.submit(block_sweep, setting, code,
+                                (middle + SWEEP_STEP, setting.vdd, SWEEP_STEP), "blocks_upper")
+        lower = block_sweep(setting, code, (0, middle, SWEEP_STEP), "blocks_lower")
+        upper = upper_run.result()
         tails, frequencies = ring_run.result()
+    sweep = {key: np.concatenate([lower[key], upper[key]]) for key in lower}
 
     # input stage
     vin = sweep["vin"]
