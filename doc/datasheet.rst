@@ -23,9 +23,10 @@ Block diagram
            pass device, R        and binary legs           replica and swing loop                            clk  rst_n en
    iref -> aurvo_bias --vbp, vbn--> input stage, tail offsets, keep-alive tails, swing reference, converter
    en ---> ring preset, converter, counter windows
+   pd ---> bias clamps, input stage, replica (power-down)
 
 A PMOS source follower lifts the input, and an OTA drives an NMOS pass device so that the top
-of a poly resistor R follows the input. The current vin/R is mirrored at half its value into
+of a poly resistor R follows the input. The current vin/R is mirrored one to one into
 the DAC as ictl. The DAC gives each ring stage and the replica a tail of
 M0·(1 + code/28)·ictl. A replica of one cell's low side carries the fourth tail, and the swing
 loop sets the load control line vc so that the replica drops 0.2 V, a copy of iref across a
@@ -87,10 +88,11 @@ en must be low while pd is high. The wake-up sequence is:
    at 0.1 V is the slowest.
 3. Raise en. The ring starts within the start-up time given below.
 
-The macro has safe states outside that sequence. With iref absent and pd low the pass device
-stays off and the macro draws less than its running current. An input above the span, up to
-vdda, reads 255, and ictl is limited above the span so that the current stays near that at
-0.6 V.
+The macro has safe states outside that sequence. With iref absent and pd low, the bias line of
+the input stage's current limit rises to vdda and cuts the path of R, so no branch runs away
+and the macro draws 9 nA at tt and 0.19 uA at ff_hot. An input above the span, up to vdda,
+reads 255, and ictl is limited to about 1.10 to 1.16 times its value at 0.6 V (a DC sweep of the
+input stage and the DAC, schematic), so the current stays within 1.15 times that at 0.6 V.
 
 Electrical characteristics
 --------------------------
@@ -98,8 +100,8 @@ Electrical characteristics
 Each figure names the bench that made it and the netlist it ran on. "Sign-off" is the run of
 ``signoff run signoff/aurvo.toml`` that the README reports: the ring and the DAC extracted
 from their layouts (capacitance only), the bias, input stage and converter as schematics with
-estimated wire loads. "Characterisation" is ``make characterise``, the same benches and
-netlists at corners the sign-off does not run them at. "Model" is the real-number model of
+estimated wire loads. "Characterisation" is ``make characterise``, the sensitivity bench on
+the same netlists, which no row of the sign-off uses. "Model" is the real-number model of
 model/aurvo_model.sv with parameters from the block runs of the model bench at that corner.
 The corners are tt (27 °C, 1.8 V), ss_cold (-40 °C, 1.62 V, high resistance and capacitance)
 and ff_hot (85 °C, 1.98 V, low resistance and capacitance). Min and max are over those three
@@ -114,17 +116,19 @@ and with pd high. iref flows in every case, and the DAC draws nothing from vdda.
 .. include:: datasheet_blocks.rst
 
 The supply current excludes iref. With en low the tails keep flowing into the preset, so the
-macro draws most of its running current while iref flows. At ff_hot the running current
-(59.7 uA) comes close to the 60 uA that the specification sets at the typical corner. The code
-at 0.35 V falls as iref rises, because the ring's swing is a copy of iref across a poly
-resistor, and rises with vdda by 2 to 3.5 codes for each 0.1 V. The INL is the model's, over a
-slow ramp through the counter RTL, and the model agrees with the whole macro in transistors
-within the figure given.
+macro draws most of its running current while iref flows. At ff_hot the running current is
+50.9 uA, over the 44 uA that the architecture budgets there, and at tt 46.5 uA against its
+38 uA budget (both open in signoff/pending). With pd high the macro draws leakage, most of it
+in the converter's output mirror at ff_hot. The code at 0.35 V falls as iref rises, because
+the ring's swing is a copy of iref across a poly resistor, and rises with vdda by 2.6 to 4.2
+codes for each 0.1 V. The INL is the model's, over a slow ramp through the counter RTL, and the
+model agrees with the whole macro in transistors within the figure given.
 
 The model's record (doc/model_record.rst, ``make model-record``) repeats the model bench at
--40, 27 and 85 °C at each process and supply corner, trimmed at 27 °C. Over those nine points
-the code at 0.35 V lies between 120.5 and 133.2, the INL between 0.89% and 1.78% of full
-scale, and the model agrees with the transistors within 1.96%.
+-40, 27 and 85 °C at each process and supply corner, trimmed at 27 °C. It was made on the
+netlist before the power-down pin and the current cuts and has not been run again on this
+one. Over those nine points the code at 0.35 V lay between 120.5 and 133.2, the INL between
+0.89% and 1.78% of full scale, and the model agreed with the transistors within 1.96%.
 
 Timing
 ------

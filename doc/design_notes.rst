@@ -323,10 +323,21 @@ Converter current against mismatch
    static offset (20 to 10 mV at one sigma over 40 scratch seeds) but widened the ten-sample
    duty to 37.7 to 62.0%, because the extra gate capacitance slows the mirror nodes and delay
    mismatch dominates at 100 to 110 MHz. Regular-threshold PMOS loads at twice the width left
-   the pair in triode (0.01 V of drain-source voltage at ss_cold). The converter stays at
-   7.65 uA at tt, 32 MHz (10.6 uA at the ring's top at tt, 14.6 uA at 110 MHz at ff_hot). A
-   floor from vbn plus a part that follows the ring's tail may reach 5 uA, but needs a bias
-   line that the converter's ports do not carry.
+   the pair in triode (0.01 V of drain-source voltage at ss_cold). A floor from vbn plus a part
+   that follows the ring's tail may reach 5 uA, but needs a bias line that the converter's
+   ports do not carry.
+
+   The ring's capacitance cut then made it faster, so every sample at ff_hot reached 110 MHz,
+   and the same row read 38.76 to 58.20%. A one-sigma threshold shift in each device at the
+   ring's 20 and 24 uA tails put 4.25 and 3.96% of spread on the duty, mostly in xmp_turn
+   (2.07%), the diode loads (1.78% each) and xmp_up (1.45%), and each millivolt costs time in
+   proportion to a node's capacitance over its current. Smaller PMOS or NMOS devices and
+   longer, wider mirrors widened the spread (4.1 to 5.2%). A 4 uA tail brings it to 3.6 and
+   3.2% but moves the nominal duty to 48.4%, and xmn_down at w=1.075 (7.5% over 2:1) centres
+   it: ten samples at ff_hot read 42.2 to 58.0% (41.7 to 57.5% at w=1.05, 42.7 to 58.4% at
+   w=1.1, and 41.6 to 58.7% with a 3.5 uA tail). With the 4.8 um balance device in the ring the
+   clean-clone CI run read 44.1 to 59.1%. The converter draws 10.2 uA at tt, 32 MHz, and
+   12.9 uA at ff_hot (idd bench).
 
 Input stage
 -----------
@@ -510,10 +521,14 @@ crossings/crossings.limits.toml: slow_cold (ss, 1.62 V, -40 C, passives high),
 fast_hot_low_supply (ff, 1.62 V, 85 C, passives low), slow_hot (ss, 1.62 V, 85 C, passives
 high), sf and fs (1.8 V, 27 C), slow_passives_low (ss devices with res and cap low) and
 fast_passives_high (ff devices with res and cap high), both at 1.8 V and 27 C. The ring and the
-DAC were extracted, and the netlist was the one of the full sign-off run. Every block kept
-working and every row was met on those benches. A run of the same benches before the start-up
-fix had missed start-up at every crossing (223 to 358 ns). The table is from the design with
-the 1/1 loads. These benches do not reach the top of the span, which the entry below covers.
+DAC were extracted, and the netlist was the one with the power-down pin and the current cuts
+(the 9.6 uA input stage, the ring's lighter cells with the 4.8 um balance device, and the 4 uA
+converter), which the README's clean-clone run signed off. Every block kept working and every
+row was met on those benches. The least margins are 66.8 degrees for the V-to-I loop at
+slow_passives_low, 0.6 V, and 64.6 degrees for the swing loop at sf, 0.1 V (68.4 degrees before
+the cuts). A run before the start-up fix of the first netlist had missed start-up at every
+crossing (223 to 358 ns). These benches do not reach the top of the span, which the entry below
+covers.
 
 .. list-table::
    :header-rows: 1
@@ -524,39 +539,39 @@ the 1/1 loads. These benches do not reach the top of the span, which the entry b
      - Start-up at 0.1 V
      - DAC ratio at code 31
    * - slow_cold
-     - 86.0 / 86.6°
-     - 78.2 / 71.9°
-     - 128 ns
+     - 78.0 / 76.9°
+     - 72.0 / 75.0°
+     - 131 ns
      - 3.197
    * - fast_hot_low_supply
-     - 79.6 / 76.4°
-     - 74.4 / 80.9°
-     - 135 ns
+     - 75.6 / 69.8°
+     - 74.5 / 82.3°
+     - 138 ns
      - 3.254
    * - slow_hot
-     - 81.7 / 80.1°
-     - 74.2 / 82.2°
-     - 120 ns
+     - 76.3 / 73.2°
+     - 71.9 / 83.2°
+     - 122 ns
      - 3.237
    * - sf
-     - 83.2 / 82.8°
-     - 68.4 / 78.8°
-     - 131 ns
+     - 78.8 / 77.4°
+     - 64.6 / 80.4°
+     - 137 ns
      - 3.246
    * - fs
-     - 81.0 / 78.8°
-     - 72.6 / 77.7°
-     - 125 ns
+     - 75.9 / 70.3°
+     - 72.5 / 79.5°
+     - 131 ns
      - 3.220
    * - slow_passives_low
-     - 78.1 / 76.4°
-     - 67.5 / 80.8°
-     - 126 ns
+     - 70.1 / 66.8°
+     - 65.9 / 82.5°
+     - 133 ns
      - 3.222
    * - fast_passives_high
-     - 84.7 / 85.1°
-     - 72.2 / 76.8°
-     - 122 ns
+     - 81.2 / 80.7°
+     - 69.4 / 78.1°
+     - 123 ns
      - 3.242
 
 Every start-up run trimmed first, and every trim found a code within 2% of 32 MHz.
@@ -695,7 +710,8 @@ Second circuit fault
       fitted offset at -29.8 mV in place of about -2 mV, and INL 1.15, 1.86 and 1.37%.
 
    The third is planted as tests/faults/output_mirror_short.patch and is caught by
-   model_agreement at every corner.
+   model_agreement at every corner. In the clean-clone CI run of the final netlist the patched
+   copy read 6.29% at tt, 5.48% at ss_cold and 7.44% at ff_hot.
 
 Power-down and current cuts
 ---------------------------
@@ -783,9 +799,10 @@ DAC line after pd
 Pass device with iref absent
    A detector that pulls the pass gate low when vbn is missing needs a weak always-on pull-up.
    A pfet of w0.42 l20 is outside the kit's model bins at ss, and at l=8 to 15 it pulled 0.4 to
-   1.6 uA. The R path is instead fed through the current limit, whose gates are on vbp, so with
-   iref absent vbp rises to vdda and the limit cuts the path whatever the floating pass gate
-   does. The macro then draws 0.03 to 0.22 uA (iref_absent_current).
+   1.6 uA. The R path is instead fed through the current limit, whose gates hang on a line
+   copied from iref (see Current limit above the span), so with iref absent that line rises to
+   vdda and the limit cuts the path whatever the floating pass gate does. The macro then draws 9 nA at tt to 0.19 uA at ff_hot (idd bench of the clean-clone CI
+   run).
 
 Current limit above the span
    Above the span ictl is limited by PMOS units between vdda and the output mirror's sources.
@@ -816,12 +833,12 @@ Current limit above the span
 
 Supply current against its budget
    The architecture's budget is at most 38 uA at tt and 44 uA at ff_hot. The cuts that kept
-   every met row bring the macro from 54.6 uA to 45.7 uA at tt, and from 59.8 to 50.3 uA at
-   ff_hot (idd bench, ring and DAC extracted): the input stage from 16.0 to 9.6 uA, the ring
-   with its replica and swing loop from 30.2 to 25.9 uA, while the converter rose from 7.6 to
-   9.8 uA to hold its ten-sample duty row with the faster ring (see Converter current against
-   mismatch). Both budget rows stay open. The three attempts at the cuts that the budget needs
-   were:
+   every met row bring the macro from 54.6 uA to 46.5 uA at tt, and from 59.8 to 50.9 uA at
+   ff_hot (idd bench of the clean-clone CI run, ring and DAC extracted). At tt the input stage
+   went from 16.0 to 9.6 uA and the ring with its replica and swing loop from 30.2 to 25.9 uA,
+   while the converter rose from 7.5 to 10.2 uA to hold its ten-sample duty row with the faster
+   ring (see Converter current against mismatch). The bias draws 0.9 uA. Both budget rows stay
+   open. The three attempts at the cuts that the budget needs were:
 
    1. The replica at half a tail (see Replica at half a tail): the swing loop kept 60 degrees
       only with a capacitor that left the swing at ff_hot at 15.5 to 20.4%, over the swing row.
@@ -832,4 +849,77 @@ Supply current against its budget
       others changed the frequency by under 1%. Recentring the DAC's codes for lower tails
       with 19 or 20 diode units failed the DAC's ratio row.
 
-   The remaining gap is about the converter's 9.8 uA and the replica's full tail (5.8 uA).
+   The remaining gap is about the converter's 10.2 uA and the replica's full tail (5.8 uA).
+
+Run time of the sign-off
+------------------------
+
+The first clean-clone CI run of the drawn ring and DAC took 36.4 minutes and 153 CPU-minutes,
+over the 30 minutes allowed. These cuts were made, each keeping every row, corner, sample and
+fault:
+
+* The production trim loads the macro once into ngspice's shared library and alters only the
+  trim sources between its transients, with KLU and a 1 ns step: 22 s for a trim at tt, against
+  about 65 s. A 1 ns step moves the trimmed frequency by 0.02%. A 2 ns step (0.5%), device
+  bypass (0.55%) and a looser truncation tolerance (0.3%) were tried and not kept.
+* The conversion bench runs each input as the first window of a run of its own, the four side
+  by side, and the counter after the run on its logic edges (see Co-simulation cost).
+* The model bench runs the whole chain, the ring curve and the two halves of the input sweep
+  side by side. With the 9.6 uA input stage the sweep needs gmin stepping at most points under
+  the sign-off's ngspice settings (compatibility mode hsa): 145 s for the whole sweep at tt in a
+  scratch rerun, against 10 s with the default settings. A higher iteration limit, KLU and a
+  1 TOhm shunt on every node did not help. A 1 ns step for the ring curve saved 33 s a corner
+  but read 0.45% low at 55 MHz and moved the INL by 0.14% FS, so it stays at 0.5 ns.
+* The longest benches come first in signoff/aurvo.toml, so that they do not finish last.
+
+The clean-clone CI run reported in the README (1312 s wall, 155 CPU-minutes) spent 911 s on the
+specification rows, 372 s on the four faults, and under a minute on set-up, tests and the two
+drawn blocks' configurations. Seconds from each run folder's first file to its last, summed over
+corners, samples and conditions (under load from the other runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds
+     - Each
+   * - transfer
+     - 4
+     - 1410
+     - 213 to 411
+   * - trim
+     - 39
+     - 1221
+     - 24 to 51
+   * - convert
+     - 4
+     - 1220
+     - 154 to 364
+   * - model
+     - 3
+     - 868
+     - 160 to 355
+   * - startup
+     - 13
+     - 636
+     - 43 to 59
+   * - duty
+     - 13
+     - 506
+     - 32 to 44
+   * - idd
+     - 3
+     - 425
+     - 115 to 159
+   * - swing_start
+     - 3
+     - 219
+     - 70 to 77
+   * - counter_flow
+     - 1
+     - 126
+     - 126
+
+The stability and swing-stability decks took 39 s in all. ``make convert`` from a fresh clone
+took 126 s of wall time on a quiet 8-core machine.

@@ -6,11 +6,12 @@ parameters. Each finding below names the failing case, the fix that went into th
 and the run that shows it closed. A second reading of the plan added R11. The change that added
 the swing loop was reviewed in the same way and added R12 to R19, of which R18 and R19 come from
 reading the first netlist's transfer waveforms. The change that added power-down and the current
-cuts was reviewed in the same way and added R21 to R25, of which R25 also comes from runs of the
-netlist of the time (R20 and R24 concern the chopped input, which is not built yet). The last
-column gives the result of the latest
-``signoff run signoff/aurvo.toml``, with the ring and the DAC extracted from their drawn layouts
-and the other blocks as schematics, at the typical corner unless a corner is named.
+cuts was reviewed in the same way and added R20 to R25, of which R25 also comes from runs of the
+netlist of the time. R20 and R24 concern the chopped input, which is not built yet, and are not
+in this table. The last column gives the result of the latest
+``signoff run signoff/aurvo.toml`` of the README's clean-clone CI run, with the ring and the DAC
+extracted from their drawn layouts and the other blocks as schematics, at the typical corner
+unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -31,14 +32,14 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - Regulated V-to-I. Matched lvt followers on vin and on the top of R, and an OTA that
        drives an NMOS pass device into R, so the top of R follows vin to within mismatch.
      - transfer and convert at ss_cold and ff_hot, stability
-     - Span 255 at every corner and at ss, 1.62 V, 85 °C. Gain 77.0 MHz/V at least (ss, 1.62 V, 85 °C). Phase margin 76° at least (ff_hot, 0.6 V).
+     - Span 255 at every corner and at ss, 1.62 V, 85 °C. Gain 77.4 MHz/V at least (ss, 1.62 V, 85 °C). Phase margin 70.2° at least (ff_hot, 0.6 V).
    * - R2
      - The transconductor's 1/gm was left out of the transfer. At ff_hot, 0.1 V, the trimmed
        local gain is 68.6 MHz/V.
      - major
      - Closed by R1, since the loop holds the top of R at vin whatever the pass device's gm.
      - transfer at ff_hot
-     - ff_hot gain 79.0 MHz/V. Loop offset under 0.65 mV (block run of the first netlist).
+     - ff_hot gain 80.7 MHz/V. Loop offset under 0.65 mV (block run of the first netlist).
    * - R3
      - At 0.1 V the DAC gate line charges from about 1.5 uA and takes 0.35 to 4 us before the
        ring can run.
@@ -46,7 +47,7 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - Bias, input stage and DAC line run while iref flows. en releases a preset that holds
        the ring with stage 1 against its input, and the tails are never switched.
      - startup at 0.1 V, the planted fault ring_no_preset
-     - The tails are never switched. Start-up 127 ns at tt, 129 ns at ss_cold, 135 ns at ff_hot. The planted fault, the preset pair left out of the delay cell, fails start-up at two corners (252 ns at tt).
+     - The tails are never switched. Start-up 132 ns at tt, 131 ns at ss_cold, 137 ns at ff_hot. The planted fault, the preset pair left out of the delay cell, fails start-up at ff_hot only (216 ns in the CI run's patched copy, against 160 ns at tt and 145 ns at ss_cold).
    * - R4
      - A keep-alive tail of 14% is not scaled by trim and lowers the trimmed gain to 62 MHz/V.
      - major
@@ -73,20 +74,20 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - minor
      - Wider DAC ratio, and the trim reports a code that misses 2% as out of range.
      - midscale_after_trim, trim search tests
-     - Met at all nine points, 31.68 to 32.18 MHz, codes 11 to 23. Trim search tests pass.
+     - Met at all nine points, 31.64 to 32.27 MHz, codes 8 to 19. Trim search tests pass.
    * - R8
      - At 60 s a run the benches, trims and faults need about 449 CPU-minutes.
      - major
      - Per-run budgets (trim step 10 s, transfer as one stepped transient, convert 180 s).
      - CI wall time
-     - CI 1913 s wall on 8 cores in a clean-clone run, over the 30 minutes aimed at. Trim step 5 to 6 s. Model bench 217 to 233 s a corner. Conversion 679 to 804 s a corner, over its 180 s budget.
+     - CI 1312 s wall and 155 CPU-minutes on 8 cores in a clean-clone run with an empty HOME. A trim takes about 22 s at tt on a quiet core. Under the sign-off's load the model bench takes 160 to 355 s a corner and the conversion 154 to 364 s, over its 180 s budget; alone at tt the conversion with its trim takes 126 s (make convert).
    * - R9
      - INL is δ/6 of the range for a linear gain error, so ±12% gives 2.0% FS. The highest
        ring frequency is 102 MHz, not 100.
      - minor
      - Local gain within ±8% over the unclamped range, counter timed for 110 MHz.
      - linearity (model), transfer, counter_tb case ring_110mhz, counter_flow
-     - Least local gain 80.2 (tt), 80.7 (ss_cold) and 79.0 MHz/V (ff_hot) over the span. INL of the model 1.13% FS (tt), 1.78% (ss_cold), 0.89% (ff_hot). The counter counts 880 edges at 110 MHz and closes timing at 150 MHz.
+     - Least local gain 79.5 (tt), 79.2 (ss_cold) and 80.7 MHz/V (ff_hot) over the span. INL of the model 1.28% FS (tt), 1.99% (ss_cold, 0.015% FS from the limit), 1.09% (ff_hot). The counter counts 880 edges at 110 MHz and closes timing at 150 MHz.
    * - R10
      - A follower body tied to vdda bends the slope by only 3.5%, too little to move the
        model's INL.
@@ -104,7 +105,7 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - Trim unit of 1/28 of the base leg (ratio 2.11), centred on the measured spread. Own rows
        trim ten mismatch samples at ff, 1.62 V and at ss, 1.98 V.
      - midscale_after_trim_mismatch_fast_low_supply and _slow_high_supply
-     - Met: 31.73 to 32.28 MHz at ff, 1.62 V (codes 11 to 16) and 31.70 to 32.31 MHz at ss, 1.98 V (codes 19 to 25).
+     - Met: 31.52 to 32.44 MHz at ff, 1.62 V (codes 7 to 13) and 31.78 to 32.25 MHz at ss, 1.98 V (codes 13 to 20).
    * - R12
      - A load that the swing loop drives into saturation cannot hold a fixed drop from 0.9 to
        9 uA. Its incremental resistance is about 15 times vsw/I, so 5 mV of mismatch between the
@@ -124,7 +125,7 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - major
      - Closed by R12. With resistive loads 0.65 pF on vc serves.
      - stability_swing at 0.1 and 0.6 V at every corner
-     - 69.5° at least (tt, 0.1 V), 80.6° at most.
+     - 66.6° at least (tt, 0.1 V), 82.1° at most.
    * - R14
      - vsw = iref R with a fixed iref puts the poly sheet into the frequency twice, and the
        untrimmed spread (2.09 to 2.29) exceeds the DAC's ratio.
@@ -132,7 +133,7 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - iref is the bandgap voltage across a res_high_po in every bench, so vsw = k iref R_sw is
        sheet-free. The DAC was recentred on the measured spread (18 diode units).
      - midscale_after_trim at nine points, the mismatch rows
-     - Codes 11 to 23 at the nine points and 11 to 24 over the mismatch samples, all within 2%.
+     - Codes 8 to 19 at the nine points and 7 to 20 over the mismatch samples, all within 2%.
    * - R15
      - Nothing in the loop change explains the first netlist's 546 ns start-up at ss_cold.
      - major
@@ -140,21 +141,21 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
        which sat about 80 mV above its running level while the tail was switched off it. The
        tail is no longer switched, and the preset works through that node (design notes).
      - startup at every corner, startup_mismatch
-     - 127 to 134 ns at the three corners, 123 to 140 ns over ten samples at tt.
+     - 131 to 137 ns at the three corners, 109 to 165 ns over ten samples at tt.
    * - R16
      - The replica as first planned left out the keep-alive tail and the swing-enhancing PMOS,
        so the ring's swing would grow by 14% at ff_hot, 0.1 V, against 2% at 0.6 V.
      - major
      - The replica copies the whole low side of a cell, now including the tail offset.
      - swing and gain at every corner, kappa in the design notes
-     - Swing 3.6 to 6.6%. kappa 1.5 to 3.5% over 3 to 8 uA with the offsets included (0.7/1 loads, design notes).
+     - Swing 5.0 to 11.1%. kappa was 1.5 to 3.5% over 3 to 8 uA with the offsets included (0.7/1 loads, design notes), not measured again since the current cuts.
    * - R17
      - The loop's replica, amplifier and reference take the macro over the 40 uA stretch.
      - minor
      - The stretch is sought in the input stage and the converter. The current with en low is a
        datasheet figure.
      - supply_current and its stretch row
-     - 54.8 uA at tt, under 60 uA. The stretch of 40 uA is missed.
+     - 46.5 uA at tt, under 60 uA. The stretch of 40 uA is missed (R23).
    * - R18
      - The first converter's low pulse shrank to 3.2 ns at 45 to 55 MHz, so an input above the
        span could stop fout and read low.
@@ -162,8 +163,8 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
      - A converter that drives its gain node with equal mirrored currents both ways. A
        conversion window at 1.0 V must read 255.
      - converter_duty_min and _max, conversion_over_range
-     - Duty 48.6 to 51.5% over the drawn ring's range (up to 82.4 to 109.4 MHz). Code 255 at
-       1.0 V at every corner and at ss, 1.62 V, 85 °C.
+     - Duty 49.9 to 52.3% over the drawn ring's range, and 44.1 to 59.1% over ten samples at
+       ff_hot. Code 255 at 1.0 V at every corner and at ss, 1.62 V, 85 °C.
    * - R19
      - The first input pair entered moderate inversion at the top of the span, and the
        swing-enhancing PMOS hardly conducted at a swing of 0.15 to 0.2 V.
@@ -172,8 +173,8 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
        and completes each transition. What the swing-enhancing pair and the self-excited devices
        contribute is measured.
      - gain at every corner, the design notes
-     - Gain 79.0 to 80.7 MHz/V at its least. Without the swing-enhancing PMOS the ring runs 7% faster, and
-       without the self-excited devices 10% faster, at 3 uA at tt.
+     - Gain 79.2 to 80.7 MHz/V at its least. Before the current cuts, the ring ran 7% faster without the swing-enhancing PMOS and
+       10% faster without the self-excited devices, at 3 uA at tt.
    * - R21
      - A replica at a quarter of a tail that scales its DAC group, load and pair but not its
        tail offset or keep-alive leaves it too little current at ss_cold, 0.1 V, and vc goes to
@@ -195,7 +196,9 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
        wake bench holds en low through pd, raises en 8 us after pd falls and judges the start-up
        as the startup row does.
      - wake at every corner (idd bench)
-     - RESULT_R22
+     - The replica's legs are not stacked, so 254 unit gates sit on ictl (about 3.9 pF with
+       wiring). At ss_cold, 0.1 V the line is within 1% 6.6 us after pd falls, and no kick is
+       needed. Wake 131 to 137 ns at the three corners.
    * - R23
      - A converter cut to a 2 uA tail spreads its duty by about 8.5% at one sigma, and ten
        samples at ff_hot near 110 MHz already read 39.7% with the 3 uA tail. The power table
@@ -205,7 +208,9 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
        budget starts from a measurement of each block on a supply of its own.
      - converter_duty_mismatch, supply_current_budget and _fast, the block table in the
        datasheet
-     - RESULT_R23
+     - 44.1 to 59.1% over ten samples at ff_hot with a 4 uA tail, which the faster ring
+       needed. The cut to 5 uA was not taken. 46.5 uA at tt and 50.9 uA at ff_hot, so both
+       budget rows stay open in signoff/pending with three attempts in the design notes.
    * - R25
      - With iref absent and pd low the OTA's tail and sink are off, the pass device turns fully
        on and ictl runs to its limit: 87 uA at tt and 119 uA at ff_hot. With vin at vdda the
@@ -215,4 +220,7 @@ and the other blocks as schematics, at the typical corner unless a corner is nam
        stops every current.
      - iref_absent_current, over_range_current, over_range_code_at_vdda and pd_current at every
        corner (idd bench)
-     - RESULT_R25
+     - With iref open the macro draws 0.01 uA at tt and 0.19 uA at ff_hot, because the
+       current limit's own bias line rises to vdda and cuts the path of R (the pass gate itself
+       still floats high). With vin at vdda the current is 1.06 to 1.11 times that at 0.6 V and
+       the code is 255. With pd high 3.8 nA at tt, 0.30 uA at ff_hot.

@@ -1,0 +1,44 @@
+import numpy as np
+
+from aurvo import convert
+
+
+def square(time, period, start, stop, vdd=1.8):
+    """A logic wave that is high for the first half of each period from start to stop."""
+    phase = np.mod(time - start, period) < period / 2
+    return np.where((time >= start) & (time < stop) & phase, vdd, 0.0)
+
+
+def bench_waves(fout_hz, stop=14e-6, step=0.25e-9):
+    time = np.arange(0, stop, step)
+    clk = square(time, convert.CLOCK_PERIOD, convert.CLOCK_START, stop)
+    reset_low = (time >= 50e-9) & (time < 1e-6)
+    return {
+        "time": time,
+        "v(fbuf)": square(time, 1 / fout_hz, convert.EN_RISE + 0.1e-6, stop),
+        "v(clk)": clk,
+        "v(rst_n)": np.where(reset_low, 0.0, 1.8),
+        "v(en)": np.where(time >= convert.EN_RISE, 1.8, 0.0),
+    }
+
+
+def test_logic_events_are_ordered_edges():
+    events = convert.logic_events(bench_waves(32e6), 0.9)
+    times = [t for t, _, _ in events]
+    assert times == sorted(times)
+    en = [(t, level) for t, pin, level in events if pin == 3]
+    assert len(en) == 1 and en[0][1] == 1
+    # the crossing lies within one sample of the step, plus the input delay
+    assert abs(en[0][0] - (convert.EN_RISE + convert.INPUT_DELAY_S) * 1e12) <= 250
+    reset = [level for _, pin, level in events if pin == 2]
+    assert reset == [0, 1]
+
+
+def test_replay_counts_the_first_window(tmp_path):
+    convert.compile_counter(tmp_path)
+    # 32 MHz gives 256 edges in a window, so the first code is 128
+    codes = convert.count(tmp_path, convert.logic_events(bench_waves(32e6), 0.9))
+    assert [code for code, _ in codes] == [128]
+    # 40 MHz gives 320 edges, code 192; a stopped ring reads 0
+    assert [c for c, _ in convert.count(tmp_path, convert.logic_events(bench_waves(40e6), 0.9))] == [192]
+    assert [c for c, _ in convert.count(tmp_path, convert.logic_events(bench_waves(1e3), 0.9))] == [0]

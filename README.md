@@ -5,7 +5,8 @@ SKY130 radio. It turns an RSSI voltage of 0.1 to 0.6 V into an 8-bit code at 125
 PMOS follower and a regulated transconductor turn the input into a control current, a 5-bit trim
 DAC scales that current into the tails of a three-stage differential ring, and a counter counts
 the ring's rising edges over 8 us windows of the 1 MHz system clock. The code is the count minus
-128, clamped to 0..255, so 32 MHz at 0.35 V reads 128.
+128, clamped to 0..255, so 32 MHz at 0.35 V reads 128. A power-down pin, pd, stops every
+current of the macro between receive slots.
 
 The ring holds its own swing. A replica of one cell's low side carries a fourth DAC tail, and an
 amplifier sets the load control line vc so that the replica's whole tail drops 0.2 V, which is
@@ -28,6 +29,7 @@ counter in Icarus. doc/datasheet.rst is the reference manual of the macro.
          pass device, R        binary legs, trim[4:0]     cells, replica and swing loop                  clk  rst_n en
  iref -> aurvo_bias --vbp, vbn--> input stage, keep-alive tails, tail offsets, swing reference, converter
  en ---> ring preset, converter, counter windows
+ pd ---> bias clamps, input stage, replica (power-down)
 ```
 
 | block | drawn | layout |
@@ -38,52 +40,65 @@ counter in Icarus. doc/datasheet.rst is the reference manual of the macro.
 
 ## Results
 
-All figures come from one `signoff run signoff/aurvo.toml` of this netlist, with the ring and the
-DAC extracted from their layouts (capacitance only) and the bias, input stage and converter as
-schematics with estimated wire loads. Rows not yet met stand in signoff/pending with their
-figures, and doc/design_notes.rst gives their causes and the attempts made on them.
+All figures come from the `signoff run signoff/aurvo.toml` of the clean-clone CI run reported
+under Run time, with the ring and the DAC extracted from their layouts (capacitance only) and the
+bias, input stage and converter as schematics with estimated wire loads. Rows not yet met stand
+in signoff/pending with their figures, and doc/design_notes.rst gives their causes and the
+attempts made on them.
 
 | row | limit | figure | corner | state |
 |---|---|---|---|---|
-| supply current | at most 60 uA (stretch 40 uA) | 54.8 uA | tt | met (stretch missed) |
-| mid-scale after trim | 31.36 to 32.64 MHz | 31.79 to 32.37 MHz | nine process and supply points at 27 C | met |
-| the same, mismatch | 31.36 to 32.64 MHz | 31.61 to 32.48 MHz | 10 samples each at tt, ff at 1.62 V, ss at 1.98 V | met |
-| gain | at least 70 MHz/V | 80.2 MHz/V | tt (80.7 ss_cold, 79.0 ff_hot, 77.0 ss at 1.62 V and 85 C) | met |
-| swing variation | under 15% | 3.6% | tt (6.3% ss_cold, 6.6% ff_hot, 3.6% ss at 1.62 V and 85 C) | met |
-| start-up at 0.1 V | at most 200 ns | 127 ns | tt (128 ns ss_cold, 134 ns ff_hot) | met |
-| start-up, mismatch | at most 200 ns | 123 to 140 ns | 10 samples at tt | met |
-| V-to-I phase margin | at least 60° | 81° | tt (76° at least, ff_hot) | met |
-| swing loop phase margin | at least 60° | 69.5° | least of the three corners at 0.1 and 0.6 V | met |
-| swing loop from either rail of vc | within 2% | 0.69% | tt (1.57% at most, ff_hot) | met |
-| code at 0.35 V | 122 to 134 | 130 | tt | met |
-| code at 0.35 V over temperature | 108 to 148 | 133 (ss_cold), 121 (ff_hot) | trimmed at 27 C | met |
+| supply current | at most 60 uA (stretch 40 uA) | 46.5 uA | tt | met (stretch missed) |
+| supply current budget | at most 38 uA | 46.5 uA | tt | missed, pending after three attempts |
+| supply current budget, fast | at most 44 uA | 50.9 uA | ff_hot | missed, pending after three attempts |
+| current with pd high | at most 1 uA | 3.8 nA | tt (1.8 nA ss_cold, 0.30 uA ff_hot) | met |
+| wake-up from pd at 0.1 V | at most 200 ns | 132 ns | tt (131 ns ss_cold, 137 ns ff_hot) | met |
+| current with iref open | under the running current | 0.0002 of it | tt (0.0006 ss_cold, 0.0037 ff_hot) | met |
+| current with vin at vdda | at most 1.15 times that at 0.6 V | 1.110 | tt (1.062 ss_cold, 1.087 ff_hot) | met |
+| code with vin at vdda | 255 | 255 | every corner | met |
+| mid-scale after trim | 31.36 to 32.64 MHz | 31.64 to 32.27 MHz | nine process and supply points at 27 C | met |
+| the same, mismatch | 31.36 to 32.64 MHz | 31.52 to 32.57 MHz | 10 samples each at tt, ff at 1.62 V, ss at 1.98 V | met |
+| gain | at least 70 MHz/V | 79.5 MHz/V | tt (79.2 ss_cold, 80.7 ff_hot, 77.4 ss at 1.62 V and 85 C) | met |
+| swing variation | under 15% | 5.0% | tt (5.9% ss_cold, 11.1% ff_hot, 5.8% ss at 1.62 V and 85 C) | met |
+| start-up at 0.1 V | at most 200 ns | 132 ns | tt (131 ns ss_cold, 137 ns ff_hot) | met |
+| start-up, mismatch | at most 200 ns | 109 to 165 ns | 10 samples at tt | met |
+| V-to-I phase margin | at least 60° | 73.7° | tt (70.2° at least, ff_hot) | met |
+| swing loop phase margin | at least 60° | 66.6° | least of the three corners at 0.1 and 0.6 V | met |
+| swing loop from either rail of vc | within 2% | 1.02% | tt (1.84% at most, ff_hot) | met |
+| code at 0.35 V | 122 to 134 | 127 | tt | met |
+| code at 0.35 V over temperature | 108 to 148 | 133 (ss_cold), 124 (ff_hot) | trimmed at 27 C | met |
 | code span 0.1 to 0.6 V | at least 255 | 255 | every corner, and ss at 1.62 V and 85 C | met |
 | code at 1.0 V, above the span | 255 | 255 | every corner, and ss at 1.62 V and 85 C | met |
-| converter duty cycle | 40 to 60% | 48.6 to 51.5% | every corner, over the ring's whole range | met |
-| linearity | INL at most 2% FS | 1.13% FS | tt (1.78% ss_cold, 0.89% ff_hot), model | met |
-| model agreement | within 3% | 0.66% | tt (0.86% ss_cold, 1.13% ff_hot), six inputs | met |
+| converter duty cycle | 40 to 60% | 49.9 to 52.3% | every corner, over the ring's whole range | met |
+| converter duty cycle, mismatch | 40 to 60% | 44.1 to 59.1% | 10 samples at ff_hot | met |
+| linearity | INL at most 2% FS | 1.28% FS | tt (1.99% ss_cold, 1.09% ff_hot), model | met |
+| model agreement | within 3% | 0.89% | tt (0.91% ss_cold, 1.47% ff_hot), six inputs | met |
 | counter bench | no failure, no unknown output | 0 and 0 | Icarus, counter around the model | met |
 | counter flow | no routing violation, slack at least 0 | 0; setup 1.45 / 4.96 ns, hold 0.63 / 0.16 ns | slow / fast Liberty, 5% derate | met |
 
-The model's record over temperature (doc/model_record.rst, `make model-record`, outside CI)
-meets linearity, model agreement and the drift band at -40, 27 and 85 °C at each corner.
+Linearity at ss_cold is met by 0.015% FS. The input stage's wider output mirror, which the
+current limit above the span needs for headroom, raised it from 1.78% (design notes, Input stage
+at 9 uA). The model's record over temperature (doc/model_record.rst, `make model-record`, outside
+CI) is of the netlist before the power-down pin and the current cuts.
 
 The two drawn blocks are signed off on their own by signoff/aurvo_ring.toml and
 signoff/aurvo_dac.toml, each with zero DRC errors in KLayout's deck and Magic's full rules, an
 LVS match, and one row on the block alone: the ring's frequency with every tail at 4 uA
-(19.3 to 23.1 MHz) and the DAC's tail ratio at code 31 (3.20 to 3.25, design ratio 59/18).
+(21.8 to 25.4 MHz) and the DAC's tail ratio at code 31 (3.20 to 3.25, design ratio 59/18).
 The DAC's planted fault, one unit leg drawn narrow, is caught by its LVS, and the ring's, the
 preset pair left out of the delay cell, by the start-up row. In signoff/aurvo.toml the
 counter's fault, one bit dropped from the Gray-to-binary conversion, is caught by the counter
-bench. The V-to-I pass device drawn at a tenth of its width is not caught by linearity,
-because the input stage's loop absorbs it over the whole span (design notes, Narrow pass
-device), and it stands in signoff/pending as a listed miss.
+bench, and the V-to-I output mirror drawn at l=1 in place of l=6 by model agreement (5.5 to
+7.4% at the three corners). The V-to-I pass device drawn at a tenth of its width is not caught
+by linearity, because the input stage's loop absorbs it over the whole span (design notes,
+Narrow pass device), and it stands in signoff/pending as a listed miss.
 
 ## Set-up
 
 Two commands do everything from a fresh clone. The first draws the ring and the DAC, trims,
-converts 0.35, 0.6, 0.1 and 1.0 V at the typical corner and prints the codes. The second runs
-the tests.
+converts 0.35, 0.6, 0.1 and 1.0 V at the typical corner and prints the codes. From a fresh
+clone on a quiet 8-core machine it took 126 s of wall time and 5.8 CPU-minutes, because the four
+conversion windows run side by side. The second runs the tests.
 
 ```
 make convert
@@ -109,18 +124,20 @@ to it.
 | `make signoff` | the whole sign-off, every configuration in signoff/ |
 | `make crossings` | each block's shortest bench at the corners beyond the sign-off's, outside CI |
 | `make model-record` | the model's transfer at every corner and temperature into doc/model_record.rst, outside CI |
-| `make characterise` | supply current at the outer corners and the code's sensitivity to vdda and iref, outside CI |
+| `make characterise` | the code's sensitivity to vdda and iref at the three corners, outside CI |
 | `make datasheet` | the datasheet's table and plots from the last sign-off run and `make characterise` |
 | `make pending` | the open items |
 
 ## Run time
 
-`.ci/run` took 1913 s of wall time from a clean clone on 8 cores, a little over the 30 minutes
-aimed at. Almost all of it is `signoff run signoff/aurvo.toml`: 1432 s for the specification
-rows and 444 s for the three planted faults. The drawn blocks' configurations take under 15 s
-each. The longest bench is the conversion, 679 to 804 s a corner on one thread (trim included),
-which is over its budget of 180 s. The model bench takes 217 to 233 s a corner, within its
-budget of 300 s, and a trim step takes 5 to 6 s.
+`.ci/run` from a clean clone with an empty HOME, on 8 cores and timed with
+`/usr/bin/time -v bash .ci/run`, took 1312 s of wall time (21.9 minutes) and 9297 s of user and
+system time (155 CPU-minutes). Almost all of it is `signoff run signoff/aurvo.toml`: 911 s for
+the specification rows and 372 s for the four planted faults. The drawn blocks' configurations
+take under 15 s each. The longest benches are the transfer (213 to 411 s a corner), the
+conversion (154 to 364 s a corner, its four windows side by side) and the model (160 to 355 s a
+corner, its sweeps side by side), all under load from the other benches. The design notes
+(Run time of the sign-off) give the profile.
 
 ## Production trim
 
