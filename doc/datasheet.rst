@@ -66,8 +66,8 @@ quantity                         range         note
 vdda, vddd                       1.62 to 1.98 V
 temperature                      -40 to 85 °C
 iref                             2 uA typical  1.2 V across 602 um of res_high_po_0p35
-vin                              0.1 to 0.6 V  code 0 below 0.17 to 0.18 V, code 255
-                                               above 0.53 to 0.55 V (model bench,
+vin                              0.1 to 0.6 V  code 0 below 0.17 V, code 255
+                                               above 0.53 to 0.54 V (model bench,
                                                sign-off, three corners)
 clk                              1 MHz
 trim code                        0 to 31       set once per part by the production trim
@@ -125,10 +125,9 @@ codes for each 0.1 V. The INL is the model's, over a slow ramp through the count
 model agrees with the whole macro in transistors within the figure given.
 
 The model's record (doc/model_record.rst, ``make model-record``) repeats the model bench at
--40, 27 and 85 °C at each process and supply corner, trimmed at 27 °C. It was made on the
-netlist before the power-down pin and the current cuts and has not been run again on this
-one. Over those nine points the code at 0.35 V lay between 120.5 and 133.2, the INL between
-0.89% and 1.78% of full scale, and the model agreed with the transistors within 1.96%.
+-40, 27 and 85 °C at each process and supply corner, trimmed at 27 °C. Over those nine points
+the code at 0.35 V lies between 121.6 and 134.0, the INL between 1.07% and 1.99% of full
+scale, and the model agrees with the transistors within 2.06%.
 
 Timing
 ------

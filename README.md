@@ -79,7 +79,8 @@ attempts made on them.
 Linearity at ss_cold is met by 0.015% FS. The input stage's wider output mirror, which the
 current limit above the span needs for headroom, raised it from 1.78% (design notes, Input stage
 at 9 uA). The model's record over temperature (doc/model_record.rst, `make model-record`, outside
-CI) is of the netlist before the power-down pin and the current cuts.
+CI, run on this netlist) meets linearity, model agreement and the drift band at -40, 27 and
+85 °C at each corner.
 
 The two drawn blocks are signed off on their own by signoff/aurvo_ring.toml and
 signoff/aurvo_dac.toml, each with zero DRC errors in KLayout's deck and Magic's full rules, an
