@@ -669,17 +669,13 @@ Gain (at least 70 MHz/V) and swing (under 15%)
 Planted faults
 --------------
 
-Narrow pass device not caught
-   The planted pass device at a tenth of its width moves neither linearity nor model agreement,
-   because the V-to-I loop drives its gate 0.13 to 0.15 V higher and keeps ictl within 0.1% of
-   the healthy stage over the span. It stays in the sign-off as a listed miss.
-
 Second circuit fault
-   The model's blocks are parametric fits: the input stage as vin/R with an offset, a mirror
-   ratio and a soft compression; the DAC as a ratio and an offset; the ring as a gain, an offset
+   The model's blocks are parametric fits. The input stage is vin/R with an offset, a mirror
+   ratio and a soft compression, the DAC a ratio and an offset, and the ring a gain, an offset
    and a deficit at low current. A slip that bends one block's curve outside its fitted form
    should move model agreement, a slip that bends the whole chain should move linearity, and a
-   slip inside a loop or ahead of the trim moves neither. The candidates considered were:
+   slip inside a loop or ahead of the trim moves neither, as the narrow pass device shows (see
+   Narrow pass device). The candidates considered were:
 
    * the V-to-I output mirror at l=1 in place of its long devices: the diode sits at its own
      source-gate voltage and the output leg at the DAC diode's voltage, so drain-induced error
