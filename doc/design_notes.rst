@@ -723,8 +723,8 @@ Ring timing capacitance
    tail runs about 8% faster (ring_frequency_at_4ua 23.2, 21.7 and 25.3 MHz at tt, ss_cold and
    ff_hot, against 21.4, 19.9 and 23.3 MHz). Shortening the poly loads to l=140 or the devices
    to l=0.5 changed the frequency by under 1% and was not kept. The trim codes at 27 C moved
-   down by about three (13 to 15 at tt over 1.62 to 1.98 V, 10 at ff with 1.62 V, 17 at ss with
-   1.98 V). Recentring them with 19 or 20 DAC diode units failed the DAC's own ratio row (3.03
+   down by about three (12 to 14 at tt over 1.62 to 1.98 V, 9 at ff with 1.62 V and 16 at ss
+   with 1.98 V in the clean-clone CI run). Recentring them with 19 or 20 DAC diode units failed the DAC's own ratio row (3.03
    to 3.08 at 19 units against at least 3.1), so the diode keeps 18 units.
 
 Swing at ff_hot after the cut
@@ -782,7 +782,9 @@ Input stage at 9 uA
 
    The model bench at tt then gave 1.01% INL (1.15% before) and 0.90% model agreement. The
    mirror's W/L of 2, which the current limit needs for headroom at ss_cold, leaves ictl 0.95%
-   higher than the 16 uA stage at 0.1 V and 0.13% at 0.6 V.
+   higher than the 16 uA stage at 0.1 V and 0.13% at 0.6 V. With the final current limit and
+   the lighter ring, the clean-clone CI run gives an INL of 1.28% at tt and 1.99% at ss_cold
+   (1.13% and 1.78% before the cuts), so linearity at ss_cold is met by 0.015% FS.
 
 DAC line after pd
    The DAC line carries 254 unit gates on ictl (18 diode units and 59 for each of the four
