@@ -8,9 +8,10 @@ three-stage differential ring, and a counter counts the ring's rising edges over
 8 us of the 1 MHz system clock. The code is the window count minus 128, clamped to 0..255, so
 32 MHz reads 128. After the production trim, 0.35 V gives 32 MHz at 27 °C.
 
-The macro is the analog subcircuit ``aurvo`` (spice/aurvo.spice) beside the counter module
-``aurvo_counter`` (rtl/aurvo_counter.sv). The ring and the trim DAC are drawn hard blocks; the
-bias, input stage and converter are schematics.
+The macro is the analog subcircuit ``aurvo`` (spice/aurvo.spice), with the ports
+``vdda vssa vin iref pd en trim4 trim3 trim2 trim1 trim0 fout`` in that order, beside the
+counter module ``aurvo_counter`` (rtl/aurvo_counter.sv). The ring and the trim DAC are drawn
+hard blocks. The bias, input stage and converter are schematics.
 
 Block diagram
 -------------
