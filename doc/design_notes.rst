@@ -870,8 +870,8 @@ fault:
   but read 0.45% low at 55 MHz and moved the INL by 0.14% FS, so it stays at 0.5 ns.
 * The longest benches come first in signoff/aurvo.toml, so that they do not finish last.
 
-The first of the two clean-clone CI runs of this netlist (1312 s wall, 155 CPU-minutes; the
-second took 1379 s and 163 CPU-minutes) spent 911 s on the specification rows, 372 s on the four
+The first of three clean-clone CI runs of this netlist (1312 s wall, 155 CPU-minutes; the
+others took 1379 s with 163 and 1406 s with 167 CPU-minutes) spent 911 s on the specification rows, 372 s on the four
 faults, and under a minute on set-up, tests and the two drawn blocks' configurations. Seconds from each run folder's first file to its last, summed over
 corners, samples and conditions (under load from the other runs):
 

@@ -80,7 +80,7 @@ unless a corner is named.
      - major
      - Per-run budgets (trim step 10 s, transfer as one stepped transient, convert 180 s).
      - CI wall time
-     - CI 1379 s wall and 163 CPU-minutes on 8 cores in a clean-clone run with an empty HOME (1312 s and 155 CPU-minutes in an earlier one). A trim takes about 22 s at tt on a quiet core. Under the sign-off's load the model bench takes 160 to 355 s a corner and the conversion 154 to 364 s, over its 180 s budget; alone at tt the conversion with its trim takes 126 s (make convert).
+     - CI 1406 s wall and 167 CPU-minutes on 8 cores in a clean-clone run with an empty HOME (1312 s with 155 and 1379 s with 163 CPU-minutes in two earlier ones). A trim takes about 22 s at tt on a quiet core. Under the sign-off's load the model bench takes 160 to 355 s a corner and the conversion 154 to 364 s, over its 180 s budget; alone at tt the conversion with its trim takes 126 s (make convert).
    * - R9
      - INL is δ/6 of the range for a linear gain error, so ±12% gives 2.0% FS. The highest
        ring frequency is 102 MHz, not 100.

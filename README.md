@@ -132,11 +132,12 @@ to it.
 ## Run time
 
 `.ci/run` from a clean clone with an empty HOME, on 8 cores and timed with
-`/usr/bin/time -v bash .ci/run`, took 1379 s of wall time (23.0 minutes) and 9806 s of user and
-system time (163 CPU-minutes). An earlier clean-clone run of the same netlist took 1312 s and
-155 CPU-minutes. Almost all of it is `signoff run signoff/aurvo.toml`: 930 s for the
-specification rows and 419 s for the four planted faults. The drawn blocks' configurations
-take under 15 s each. In the earlier run the longest benches were the transfer (213 to 411 s a
+`/usr/bin/time -v bash .ci/run`, took 1406 s of wall time (23.4 minutes) and 10033 s of user
+and system time (167 CPU-minutes). Two earlier clean-clone runs of the same netlist took 1312 s
+with 155 CPU-minutes and 1379 s with 163 CPU-minutes. Almost all of it is
+`signoff run signoff/aurvo.toml`: 956 s for the specification rows and 417 s for the four
+planted faults. The drawn blocks' configurations
+take under 15 s each. In the first run the longest benches were the transfer (213 to 411 s a
 corner), the conversion (154 to 364 s a corner, its four windows side by side) and the model
 (160 to 355 s a corner, its sweeps side by side), all under load from the other benches. The design notes
 (Run time of the sign-off) give the profile.
