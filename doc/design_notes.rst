@@ -720,8 +720,9 @@ current from a scratch deck on those netlists.
 Ring timing capacitance
    The swing-enhancing PMOS and the self-excited drain devices of each cell and of the replica
    went from l=4 to l=1. They act mostly as capacitance at this swing, and the ring at the same
-   tail runs about 8% faster (ring_frequency_at_4ua 23.2, 21.7 and 25.3 MHz at tt, ss_cold and
-   ff_hot, against 21.4, 19.9 and 23.3 MHz). Shortening the poly loads to l=140 or the devices
+   tail runs about 8% faster (ring_frequency_at_4ua 23.3, 21.8 and 25.4 MHz at tt, ss_cold and
+   ff_hot in the clean-clone CI run's aurvo_ring sign-off, extracted, against 21.4, 19.9 and
+   23.3 MHz before the cut). Shortening the poly loads to l=140 or the devices
    to l=0.5 changed the frequency by under 1% and was not kept. The trim codes at 27 C moved
    down by about three (12 to 14 at tt over 1.62 to 1.98 V, 9 at ff with 1.62 V and 16 at ss
    with 1.98 V in the clean-clone CI run). Recentring them with 19 or 20 DAC diode units failed the DAC's own ratio row (3.03
@@ -732,7 +733,7 @@ Swing at ff_hot after the cut
    resistor sets (vsw/R), and vc recovered slowly at the next input step. The swing variation
    rose to 24.4% at ff_hot with the 1 uA amplifier, and still 16.0% with the 2 uA amplifier and
    17.2% with a 13 um vc capacitor. The poly loads went to l=210 (about 210 kOhm), which gives
-   10.1%. Loads of l=230 gave 4.9% but cost the swing loop its margin (35 to 49 degrees with a
+   10.1% (11.1% in the clean-clone CI run, after the balance-device change below). Loads of l=230 gave 4.9% but cost the swing loop its margin (35 to 49 degrees with a
    10 um capacitor), so 210 is the compromise, with the amplifier's pair narrowed to 3/2 to
    take its capacitance off the replica's low node.
 
@@ -790,9 +791,12 @@ DAC line after pd
    The DAC line carries 254 unit gates on ictl (18 diode units and 59 for each of the four
    tails), about 3.6 pF, and 3.9 pF with 10% for wiring. At 0.1 V, ss_cold, an ictl of 0.64 uA
    charges it to the diode's 0.645 V in about 4.0 us, and it settles to 1% with a time constant
-   of about 0.16 us. A transient of the whole macro at ss_cold with en low put the line within
+   of about 0.16 us. A scratch transient of the whole macro at ss_cold with en low (schematic
+   input stage with the first current limit, whose gates still hung on vbp) put the line within
    1% of its current 6.6 us after pd falls, about 2.5 us of which is vbp coming off vdda, so no
-   kick into ictl is needed for the 8 us between pd and en.
+   kick into ictl is needed for the 8 us between pd and en. The final limit has a line of its
+   own, which takes about 3 pF off vbp, and the wake row reads 131 to 137 ns at the three
+   corners in the clean-clone CI run.
 
 Pass device with iref absent
    A detector that pulls the pass gate low when vbn is missing needs a weak always-on pull-up.
@@ -825,8 +829,9 @@ Current limit above the span
    The limit now has a gate line of its own: four NMOS in series, each like the iref diode, on
    vbn copy iref/4.5 (0.44 uA at tt) into a PMOS diode, and 22 units of w8 l4 mirror it. The
    four-high stack copies 0.226, 0.219 and 0.215 of iref at the three corners. The ictl ratio is
-   1.158, 1.097 and 1.139, and over_range_current 1.118, 1.069 and 1.097 at tt, ss_cold and
-   ff_hot (idd bench). With iref absent or pd high the line rises to vdda and the units cut the
+   1.158, 1.097 and 1.139 (scratch sweep), and over_range_current 1.118, 1.069 and 1.097 at tt,
+   ss_cold and ff_hot (idd bench, with the earlier balance device), and 1.110, 1.062 and 1.087 in
+   the clean-clone CI run. With iref absent or pd high the line rises to vdda and the units cut the
    R path, as before. It costs 0.44 uA (9.56 uA for the stage at tt).
 
 Supply current against its budget

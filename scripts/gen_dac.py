@@ -11,8 +11,8 @@ UNIT_L = 4
 BASE_UNITS = 28
 BITS = 5
 
-# 18 diode units put the drawn ring's trim codes at 27 C at 13 to 15 (tt) over
-# 1.62 to 1.98 V, 10 at ff and 1.62 V and 17 at ss and 1.98 V. With 19 units the
+# 18 diode units put the drawn ring's trim codes at 27 C at 12 to 14 (tt) over
+# 1.62 to 1.98 V, 9 at ff and 1.62 V and 16 at ss and 1.98 V. With 19 units the
 # full-scale ratio falls under the 3.1 that the DAC's own row asks for.
 DIODE_UNITS = 18
 
