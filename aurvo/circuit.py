@@ -141,14 +141,16 @@ def split_top(folder):
 
 
 def deck(setting, temp, code, vin_points, en_rise, stop, save, step=None, extra="",
-         reference=REFERENCE_LINES, en_edges=None, pd_edges=None, pd_start=0, split=False):
+         reference=REFERENCE_LINES, en_edges=None, pd_edges=None, pd_start=0, split=False,
+         chop_edges=None, chop_start=0):
     """A transient deck of the whole macro, writing the saved vectors to bench.raw.
 
     With nothing to save the deck has no control section, for a Session to run.
 
     vin_points is a PWL list of (time, volts) for the source behind 10 kOhm.
     en rises at en_rise with a 0.2 ns edge into a kit buffer; en_edges and pd_edges give
-    every toggle of en and pd instead, from low at time zero (pd from pd_start).
+    every toggle of en and pd instead, from low at time zero (pd from pd_start). chop_edges
+    gives every toggle of chop from chop_start.
     With split, each block draws from a supply of its own, vsupply_BLOCK.
     """
     step = step or stop / 2000
@@ -183,10 +185,14 @@ xendriver en_drive 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 vpowerdown pd_drive 0 {logic_wave(pd_edges or [], start=pd_start)}
 xpddriver pd_drive 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
 
+* chopper state from a logic driver, as the counter gives it
+vchop chop_drive 0 {logic_wave(chop_edges or [], start=chop_start)}
+xchopdriver chop_drive 0 0 vddd vddd chop sky130_fd_sc_hd__buf_2
+
 * trim pins
 {trim_sources(code)}
 
-xdut {dut} 0 vin iref pd en trim4 trim3 trim2 trim1 trim0 fout {'aurvo_split' if split else 'aurvo'}
+xdut {dut} 0 vin iref pd en chop trim4 trim3 trim2 trim1 trim0 fout {'aurvo_split' if split else 'aurvo'}
 
 * counter clock pin
 xclock fout 0 0 vddd vddd fbuf sky130_fd_sc_hd__clkbuf_1

@@ -44,10 +44,11 @@ vsupply vdda 0 {{vdd}}
 vinput vin 0 {MID}
 venable en 0 0
 vpd pd 0 0
+vchop chop 0 0
 {circuit.trim_sources(code)}
 
 xbias vdda 0 pd iref vbp aurvo_bias
-xinput vdda 0 pd vin vbp iref ictl aurvo_input
+xinput vdda 0 pd chop vin vbp iref ictl aurvo_input
 vmeter_ictl ictl ictl_dac 0
 xdac 0 ictl_dac trim4 trim3 trim2 trim1 trim0 tail_a tail_b tail_c tail_r aurvo_dac
 xring vdda 0 pd en vbp iref tail_a tail_b tail_c tail_r outp outn aurvo_ring

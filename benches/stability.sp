@@ -1,7 +1,7 @@
 AURVO input stage, loop gain of the V-to-I loop
 
 xbias vdda vssa pd iref vbp aurvo_bias
-xinput vdda vssa pd vin vbp iref ictl aurvo_input
+xinput vdda vssa pd vssa vin vbp iref ictl aurvo_input
 xdac vssa ictl vdda vssa vssa vssa vssa tail_a tail_b tail_c tail_r aurvo_dac
 
 * supplies and stimuli

@@ -1,4 +1,4 @@
-.subckt aurvo_input vdda vssa pd vin vbp vbn ictl
+.subckt aurvo_input vdda vssa pd chop vin vbp vbn ictl
 
 * follower sources, about 1 uA each
 * long, because their current mismatch dominates the offset at this current
