@@ -28,6 +28,7 @@ module counter_tb;
     aurvo_model typical (
         .vin          (vin),
         .en           (ring_en && !fast_ring),
+        .chop         (1'b0),
         .trim         (trim),
         .fout         (typical_fout),
         .ictl_a       (),
@@ -53,6 +54,7 @@ module counter_tb;
     ) fast (
         .vin          (vin),
         .en           (ring_en && fast_ring),
+        .chop         (1'b0),
         .trim         (trim),
         .fout         (fast_fout),
         .ictl_a       (),

@@ -37,6 +37,7 @@ module model_tb;
     ) model (
         .vin          (vin),
         .en           (en),
+        .chop         (1'b0),
         .trim         (TRIM_CODE[4:0]),
         .fout         (fout),
         .ictl_a       (),

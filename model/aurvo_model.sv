@@ -5,6 +5,8 @@ module aurvo_model #(
     // v-to-i: the loop holds the top of the resistor at vin less its offset
     parameter real RESISTANCE_OHM     = 73.50e3,
     parameter real OFFSET_V           = -2.04e-3,
+    // the chopper changes the sign of every mismatch term, so the offset differs with chop
+    parameter real OFFSET_CHOP_V      = 2.04e-3,
     parameter real MIRROR_RATIO       = 0.5008,
     parameter real ICTL_MAX_A         = 6.667e-6,
     parameter real COMPRESSION_ORDER  = 40.0,
@@ -23,6 +25,7 @@ module aurvo_model #(
 ) (
     input  real        vin,
     input  logic       en,
+    input  logic       chop,
     input  logic [4:0] trim,
     output logic       fout,
     output real        ictl_a,
@@ -31,9 +34,9 @@ module aurvo_model #(
 );
 
     // input stage
-    function automatic real control_current(real volts);
+    function automatic real control_current(real volts, logic chopped);
         real linear;
-        linear = MIRROR_RATIO * (volts - OFFSET_V) / RESISTANCE_OHM;
+        linear = MIRROR_RATIO * (volts - (chopped ? OFFSET_CHOP_V : OFFSET_V)) / RESISTANCE_OHM;
         if (linear <= 0.0)
             return 0.0;
         return linear / (1.0 + (linear / ICTL_MAX_A) ** COMPRESSION_ORDER) ** (1.0 / COMPRESSION_ORDER);
@@ -53,7 +56,7 @@ module aurvo_model #(
         return held > 0.0 ? held : 0.0;
     endfunction
 
-    assign ictl_a       = control_current(vin);
+    assign ictl_a       = control_current(vin, chop);
     assign tail_a       = DAC_M0 * (1.0 + trim / 28.0) * ictl_a + DAC_OFFSET_A;
     assign frequency_hz = ring_frequency(tail_a);
 
