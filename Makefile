@@ -1,6 +1,8 @@
 CONFIG := signoff/aurvo.toml
 BENCH ?= idd
 CORNER ?= tt
+# the chopped-mode strap for trim and convert, e.g. make trim CHOP_EN=1
+CHOP_EN ?= 0
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -45,12 +47,12 @@ sim: setup spice/aurvo_dac.spice layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 trim: setup spice/aurvo_dac.spice layout
-	signoff sim $(CONFIG) trim --corner $(CORNER)
+	signoff sim $(CONFIG) trim --corner $(CORNER) --at chop_en=$(CHOP_EN)
 
 # the slow-hot condition of the convert rows is left to the sign-off
 convert: setup spice/aurvo_dac.spice layout
 	rm -rf build/convert
-	signoff sim $(CONFIG) convert --corner tt --at temp=27 --samples 0 \
+	signoff sim $(CONFIG) convert --corner tt --at temp=27 --at chop_en=$(CHOP_EN) --samples 0 \
 	    -j 1 --out build/convert
 	@grep -h "^code at" build/convert/spec/convert/tt*/command.log
 

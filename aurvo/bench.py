@@ -13,12 +13,16 @@ TRANSFER_INPUTS = np.round(np.linspace(0.1, 0.6, 21), 4)
 
 
 def trimmed(setting):
+    return trim_result(setting)[0]
+
+
+def trim_result(setting):
+    """The production trim's code and its frequency at 27 C; out of range keeps the best code."""
     try:
-        code, _ = trim.search(setting)
+        return trim.search(setting)
     except trim.TrimError as exc:
         print(f"{exc}; measuring at the best code", file=sys.stderr)
-        code = exc.code
-    return code
+        return exc.code, exc.frequency
 
 
 # idd sequence: pd high at each input, then pd falls with en low at 0.1 V and en rises 8 us

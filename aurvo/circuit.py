@@ -29,6 +29,19 @@ firef 0 iref vbandgap_return 1"""
 REFERENCE_LINES = reference_lines()
 
 
+def chop_enabled(environment=None):
+    """The chopped-mode strap as a row's at value gives it (SIGNOFF_CHOP_EN); absent is low."""
+    environment = os.environ if environment is None else environment
+    text = environment.get("SIGNOFF_CHOP_EN", "0").strip()
+    try:
+        value = float(text)
+    except ValueError:
+        value = None
+    if value not in (0.0, 1.0):
+        raise SystemExit(f"SIGNOFF_CHOP_EN={text!r}: the strap is 0 or 1")
+    return value == 1.0
+
+
 @dataclass
 class Setting:
     """One operating point of the bench: what the corner and the row give."""
@@ -39,6 +52,7 @@ class Setting:
     folder: Path
     vdd: float
     temp: float
+    chop_en: bool = False
 
     @classmethod
     def from_environment(cls):
@@ -52,7 +66,8 @@ class Setting:
                    netlist=Path(os.environ["SIGNOFF_NETLIST"]),
                    folder=Path(os.environ["SIGNOFF_DIR"]),
                    vdd=float(os.environ["SIGNOFF_VDD"]),
-                   temp=float(os.environ["SIGNOFF_TEMP"]))
+                   temp=float(os.environ["SIGNOFF_TEMP"]),
+                   chop_en=chop_enabled())
 
 
 def header_at(setting, temp):

@@ -1,4 +1,8 @@
-"""Production trim: binary search of the five trim bits for 32 MHz at 0.35 V, 27 C."""
+"""Production trim: binary search of the five trim bits for 32 MHz at 0.35 V, 27 C.
+
+In the chopped mode each code is measured with chop held low and then high, and the mean
+of the two frequencies is trimmed, because the codes are means of one window in each state.
+"""
 
 import sys
 
@@ -33,11 +37,22 @@ class Rig:
         self.session = ngspice.Session(text, setting.folder / "trim", "trim")
 
     def frequency(self, code):
-        """Frequency at fout for one trim code."""
+        """Frequency at fout for one trim code, the mean of both chop states when chopped."""
         for line in circuit.trim_sources(code).splitlines():
             source, _, _, level = line.split()
             volts = self.setting.vdd if level == "{vdd}" else 0.0
             self.session.command(f"alter {source} dc = {volts:g}")
+        if not self.setting.chop_en:
+            return self.measure()
+        states = []
+        for chop in (0, 1):
+            self.session.command(f"alter vchop dc = {self.setting.vdd * chop:g}")
+            states.append(self.measure())
+        print(f"trim code {code:2d}: chop low {states[0] / 1e6:.3f} MHz, "
+              f"chop high {states[1] / 1e6:.3f} MHz", file=sys.stderr)
+        return sum(states) / 2
+
+    def measure(self):
         waves = self.session.transient(STEP, STOP, ["v(fbuf)"])
         return measure.frequency(waves["time"], waves["v(fbuf)"], self.setting.vdd / 2, start=START)
 
@@ -78,8 +93,9 @@ def main():
         # the best figure still goes out, so the row fails on its own limit
         print(exc, file=sys.stderr)
         code, frequency = exc.code, exc.frequency
+    mode = "chopped" if setting.chop_en else "unchopped"
     print(f"trim code {code}: {frequency / 1e6:.3f} MHz at {setting.corner}, {setting.vdd:g} V, "
-          f"{TRIM_TEMP:g} C", file=sys.stderr)
+          f"{TRIM_TEMP:g} C, {mode}", file=sys.stderr)
     print(f"code={code}")
     print(f"f_mid_mhz={frequency / 1e6:.4f}")
     return 0

@@ -1,3 +1,5 @@
+import pytest
+
 from aurvo import bench, circuit
 
 
@@ -37,3 +39,24 @@ def test_idd_schedule_order():
     times = [time for time, _ in points]
     assert times == sorted(times)
     assert points[-1][1] == 1.8
+
+
+def test_chop_strap_reads_zero_or_one():
+    assert circuit.chop_enabled({}) is False
+    assert circuit.chop_enabled({"SIGNOFF_CHOP_EN": "0"}) is False
+    assert circuit.chop_enabled({"SIGNOFF_CHOP_EN": "1.0"}) is True
+    assert circuit.chop_enabled({"SIGNOFF_CHOP_EN": " 1 "}) is True
+    for garbled in ("2", "0.5", "yes", ""):
+        with pytest.raises(SystemExit):
+            circuit.chop_enabled({"SIGNOFF_CHOP_EN": garbled})
+
+
+def test_deck_drives_chop_from_a_logic_driver(tmp_path):
+    setting = circuit.Setting("tt", tmp_path / "header.spice", tmp_path / "netlist.spice",
+                              tmp_path, 1.8, 27.0)
+    setting.header.write_text(".temp 27\n.param vdd=1.8\n")
+    held = circuit.deck(setting, 27, 3, [(0, 0.35)], 10e-9, 1e-6, [])
+    assert "vchop chop_drive 0 0\n" in held
+    assert " en chop trim4 trim3 trim2 trim1 trim0 fout aurvo\n" in held
+    toggled = circuit.deck(setting, 27, 3, [(0, 0.35)], 10e-9, 1e-6, [], chop_edges=[0.5e-6])
+    assert "vchop chop_drive 0 pwl(0 0 5e-07 0 5.002e-07 {vdd})" in toggled

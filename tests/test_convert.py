@@ -1,4 +1,5 @@
 import numpy as np
+import pytest
 
 from aurvo import convert
 
@@ -42,3 +43,21 @@ def test_replay_counts_the_first_window(tmp_path):
     # 40 MHz gives 320 edges, code 192; a stopped ring reads 0
     assert [c for c, _ in convert.count(tmp_path, convert.logic_events(bench_waves(40e6), 0.9))] == [192]
     assert [c for c, _ in convert.count(tmp_path, convert.logic_events(bench_waves(1e3), 0.9))] == [0]
+
+
+def test_chop_schedule_toggles_where_each_window_closes():
+    closing = convert.FIRST_WINDOW - convert.SAMPLE_LAG + convert.WINDOW
+    edges = convert.chop_schedule(2, 22e-6)
+    assert edges == pytest.approx([closing + convert.CHOP_LAG,
+                                   closing + convert.WINDOW + convert.CHOP_LAG])
+    assert abs(edges[0] - 11.1e-6) < 1e-9
+    assert convert.chop_schedule(2, closing - 1e-9) == []
+
+
+def test_chop_check_needs_every_edge_in_place(tmp_path):
+    bench = [11.1e-6, 19.1e-6]
+    convert.check_chop(tmp_path, [11.1002e-6, 19.1001e-6], bench)
+    for counter in ([11.1e-6], [11.1e-6, 19.1e-6, 27.1e-6], [12.1e-6, 19.1e-6],
+                    [11.1e-6, 18.1e-6], [19.1e-6, 11.1e-6]):
+        with pytest.raises(convert.ngspice.SimulationError):
+            convert.check_chop(tmp_path, counter, bench)

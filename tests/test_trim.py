@@ -1,8 +1,9 @@
 import io
 
+import numpy as np
 import pytest
 
-from aurvo import trim
+from aurvo import circuit, trim
 
 
 def fake_ring(frequency_of_code):
@@ -53,3 +54,45 @@ def test_search_reports_too_slow():
         trim.search(None, log=io.StringIO(), frequency_of=ring)
     assert caught.value.code == 31
     assert caught.value.frequency < 32e6 * 0.98
+
+
+class FakeSession:
+    """Stands in for the ngspice session: fout's frequency follows the last chop level."""
+
+    def __init__(self, low_hz, high_hz, vdd=1.8):
+        self.frequencies = {0.0: low_hz, vdd: high_hz}
+        self.chop = 0.0
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("alter vchop dc = "):
+            self.chop = float(text.split("=")[1])
+
+    def transient(self, step, stop, names):
+        time = np.arange(0, stop, step / 4)
+        period = 1 / self.frequencies[self.chop]
+        return {"time": time, "v(fbuf)": np.where(np.mod(time, period) < period / 2, 1.8, 0.0)}
+
+
+def rig(chop_en, low_hz, high_hz):
+    setting = circuit.Setting("tt", None, None, None, 1.8, 27.0, chop_en)
+    made = trim.Rig.__new__(trim.Rig)
+    made.setting = setting
+    made.session = FakeSession(low_hz, high_hz)
+    return made
+
+
+@pytest.mark.parametrize("low, high", [(30e6, 34e6), (34e6, 30e6)])
+def test_chopped_trim_takes_the_mean_of_both_states(low, high, capsys):
+    chopped = rig(True, low, high)
+    assert chopped.frequency(9) == pytest.approx(32e6, rel=2e-3)
+    alters = [text for text in chopped.session.commands if text.startswith("alter vchop")]
+    assert alters == ["alter vchop dc = 0", "alter vchop dc = 1.8"]
+    assert "chop low" in capsys.readouterr().err
+
+
+def test_unchopped_trim_leaves_chop_low():
+    plain = rig(False, 30e6, 34e6)
+    assert plain.frequency(9) == pytest.approx(30e6, rel=2e-3)
+    assert not any(text.startswith("alter vchop") for text in plain.session.commands)
