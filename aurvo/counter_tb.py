@@ -14,8 +14,11 @@ SOURCES = ["rtl/aurvo_counter.sv", "model/aurvo_model.sv", "benches/counter_tb.s
 TOP = "counter_tb"
 CASES = ("reset", "low_clamp", "high_clamp", "midscale", "code_0v20", "code_0v50",
          "late_enable", "enable_drop", "reset_mid_run", "count_wrap", "ring_110mhz",
-         "valid_timing")
-RESET_CASE = "reset"
+         "valid_timing", "chop_reset", "chop_first_valid", "chop_down", "chop_up", "chop_timing",
+         "chop_odd_sum", "chop_low_clamp", "chop_high_clamp", "chop_over_range",
+         "chop_enable_drop", "chop_reset_mid_run")
+# each reset test also counts the unknown output bits it saw
+RESET_CASES = ("reset", "chop_reset")
 CASE_LINE = re.compile(r"case (\w+): (pass|FAIL \S.*)")
 UNKNOWN_LINE = re.compile(r"unknown (\w+): (\d+)")
 COMPILE_TIMEOUT_S = 60
@@ -55,15 +58,16 @@ def parse(log):
             verdicts[name] = verdict
         elif line.startswith("unknown"):
             match = UNKNOWN_LINE.fullmatch(line)
-            if match is None or match.group(1) != RESET_CASE or RESET_CASE in unknown:
+            if match is None or match.group(1) not in RESET_CASES or match.group(1) in unknown:
                 raise BenchError(f"unparsed unknown line: {line!r}")
-            unknown[RESET_CASE] = int(match.group(2))
+            unknown[match.group(1)] = int(match.group(2))
 
-    if RESET_CASE not in verdicts or RESET_CASE not in unknown:
-        raise BenchError("no result from the reset test")
+    for name in RESET_CASES:
+        if name not in verdicts or name not in unknown:
+            raise BenchError(f"no result from the reset test {name}")
     failed = {name: verdict for name, verdict in verdicts.items() if verdict != "pass"}
     missing = [name for name in CASES if name not in verdicts]
-    return Result(unknown[RESET_CASE], failed, missing)
+    return Result(sum(unknown.values()), failed, missing)
 
 
 def tool(name):
@@ -119,7 +123,7 @@ def main():
             print(f"{name}: no result", file=sys.stderr)
         else:
             print(f"{name}: {result.failed.get(name, 'pass')}", file=sys.stderr)
-    print(f"unknown output bits in the reset test: {result.unknown_outputs}", file=sys.stderr)
+    print(f"unknown output bits in the reset tests: {result.unknown_outputs}", file=sys.stderr)
     print(f"failures={result.failures}")
     print(f"unknown_outputs={result.unknown_outputs}")
     return 0

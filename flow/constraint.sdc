@@ -31,12 +31,18 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 200 [get_ports en]
 set_input_delay {*}$outside -min 0 [get_ports en]
 
+# chop_en is a strap that never changes while the counter runs. It is given en's budget
+# anyway, so that no input is left untimed.
+set_input_delay {*}$outside -max 200 [get_ports chop_en]
+set_input_delay {*}$outside -min 0 [get_ports chop_en]
+
 # rst_n is released by the system on clk, so recovery and removal are timed at
 # the clk registers. The ring registers see the release only while fout is
 # stopped, and the clock groups leave their checks out.
 set_input_delay {*}$outside -max 200 [get_ports rst_n]
 set_input_delay {*}$outside -min 0 [get_ports rst_n]
 
-# code and valid go to system registers on clk, with a fifth of the period outside
+# code and valid go to system registers on clk and chop to the macro's chopper, each with a
+# fifth of the period outside
 set_output_delay {*}$outside -max 200 [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]

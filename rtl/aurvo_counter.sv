@@ -5,8 +5,10 @@ module aurvo_counter (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
+    input  logic       chop_en,
     output logic [7:0] code,
-    output logic       valid
+    output logic       valid,
+    output logic       chop
 );
 
     localparam int unsigned WINDOW_CYCLES = 8;
@@ -61,41 +63,66 @@ module aurvo_counter (
     // window arithmetic
     logic [9:0]         window_start;
     logic [9:0]         window_count;
+    logic [9:0]         previous_count;
+    logic [10:0]        pair_sum;
     logic signed [10:0] window_excess;
+    logic signed [10:0] mean_excess;
+    logic signed [10:0] excess;
     logic [7:0]         code_next;
 
     assign window_count  = sample_now - window_start;
     assign window_excess = $signed({1'b0, window_count}) - CODE_OFFSET;
 
-    assign code_next = window_excess < 0         ? 8'd0 :
-                       window_excess > 11'sd255 ? 8'd255 : window_excess[7:0];
+    // mean of the two chop states, rounded half up
+    assign pair_sum    = {1'b0, window_count} + {1'b0, previous_count} + 11'd1;
+    assign mean_excess = $signed({1'b0, pair_sum[10:1]}) - CODE_OFFSET;
+
+    assign excess    = chop_en ? mean_excess : window_excess;
+    assign code_next = excess < 0         ? 8'd0 :
+                       excess > 11'sd255 ? 8'd255 : excess[7:0];
 
     // window control
     logic       running;
     logic [2:0] phase;
+    logic       paired;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            running      <= 1'b0;
-            phase        <= '0;
-            window_start <= '0;
-            code         <= '0;
-            valid        <= 1'b0;
+            running        <= 1'b0;
+            phase          <= '0;
+            window_start   <= '0;
+            previous_count <= '0;
+            paired         <= 1'b0;
+            chop           <= 1'b0;
+            code           <= '0;
+            valid          <= 1'b0;
         end else begin
             valid <= 1'b0;
             if (!en_sync) begin
                 running <= 1'b0;
                 phase   <= '0;
+                paired  <= 1'b0;
+                chop    <= 1'b0;
             end else if (!running) begin
                 running      <= 1'b1;
                 phase        <= '0;
                 window_start <= sample_now;
             end else begin
                 phase <= phase + 3'd1;
+
+                // The ring value that closes a window enters gray_meta two clk edges before
+                // it reaches window_start, so chop toggles at that earlier edge.
+                if (chop_en && phase == 3'(WINDOW_CYCLES - 3))
+                    chop <= !chop;
+
                 if (phase == 3'(WINDOW_CYCLES - 1)) begin
-                    window_start <= sample_now;
-                    code         <= code_next;
-                    valid        <= 1'b1;
+                    window_start   <= sample_now;
+                    previous_count <= window_count;
+                    paired         <= 1'b1;
+                    if (!chop_en || paired) begin
+                        code  <= code_next;
+                        valid <= 1'b1;
+                    end
                 end
             end
         end

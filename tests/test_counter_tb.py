@@ -27,6 +27,12 @@ def test_unknown_count_is_read():
     assert counter_tb.parse(log).unknown_outputs == 9
 
 
+def test_unknown_counts_add_up():
+    log = (CLEAN_LOG.replace("unknown reset: 0", "unknown reset: 9")
+           .replace("unknown chop_reset: 0", "unknown chop_reset: 3"))
+    assert counter_tb.parse(log).unknown_outputs == 12
+
+
 def test_one_failure():
     log = CLEAN_LOG.replace("case midscale: pass",
                             "case midscale: FAIL window 0 code 140, expected 127 to 129")
@@ -41,15 +47,28 @@ def test_missing_case_is_a_failure():
     assert result.missing == ["count_wrap"]
 
 
-def test_reset_alone_fails_every_other_case():
-    result = counter_tb.parse("case reset: pass\nunknown reset: 0\n")
-    assert result.failures == len(counter_tb.CASES) - 1
+def test_chopped_failure():
+    log = CLEAN_LOG.replace("case chop_odd_sum: pass",
+                            "case chop_odd_sum: FAIL window 1 code 128 from counts 236 and 277, "
+                            "expected 129")
+    result = counter_tb.parse(log)
+    assert result.failures == 1
+    assert list(result.failed) == ["chop_odd_sum"]
+
+
+def test_reset_tests_alone_fail_every_other_case():
+    log = "case reset: pass\nunknown reset: 0\ncase chop_reset: pass\nunknown chop_reset: 0\n"
+    result = counter_tb.parse(log)
+    assert result.failures == len(counter_tb.CASES) - 2
 
 
 @pytest.mark.parametrize("log", [
     "",
     without(CLEAN_LOG, "case reset: pass"),
     without(CLEAN_LOG, "unknown reset: 0"),
+    without(CLEAN_LOG, "case chop_reset: pass"),
+    without(CLEAN_LOG, "unknown chop_reset: 0"),
+    CLEAN_LOG.replace("unknown reset: 0", "unknown midscale: 0"),
     CLEAN_LOG.replace("case midscale: pass", "case midscale: passed"),
     CLEAN_LOG.replace("case midscale: pass", "case midscale: FAIL"),
     CLEAN_LOG.replace("case midscale: pass", "case midscale pass"),
@@ -57,7 +76,8 @@ def test_reset_alone_fails_every_other_case():
     CLEAN_LOG.replace("case midscale: pass", "case midscale_40mhz: pass"),
     CLEAN_LOG.replace("unknown reset: 0", "unknown reset: none"),
     CLEAN_LOG + "case midscale: pass\n",
-], ids=["empty", "no_reset_case", "no_unknown_line", "verdict", "fail_without_reason",
+], ids=["empty", "no_reset_case", "no_unknown_line", "no_chop_reset_case",
+        "no_chop_unknown_line", "unknown_line_of_other_case", "verdict", "fail_without_reason",
         "no_colon", "name", "unlisted_case", "unknown_count", "repeated_case"])
 def test_bad_log_raises(log):
     with pytest.raises(BenchError):
