@@ -13,7 +13,7 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from aurvo import bench, circuit, measure, ngspice
+from aurvo import bench, circuit, measure, ngspice, trim
 
 CLOCK_PERIOD = 1e-6
 CLOCK_START = 0.1e-6
@@ -26,8 +26,11 @@ WINDOW = 8 * CLOCK_PERIOD
 SAMPLE_LAG = 2 * CLOCK_PERIOD
 # the last window sits above the span, where a strong signal must read full scale
 INPUTS = (0.35, 0.6, 0.1, 1.0)
-# a chopped code is the mean of two windows, one in each chop state
+# A chopped code is the mean of two windows, one in each chop state, so each input costs twice
+# the run. Mid-scale is read only where the part runs at its trim temperature, and its drift
+# over temperature is held by the unchopped runs.
 CHOPPED_INPUTS = (0.35, 0.6, 0.1)
+CHOPPED_INPUTS_AWAY_FROM_TRIM = (0.6, 0.1)
 # chop leaves its driver just after clk does; the replayed counter's edge must lie this close
 CHOP_LAG = 0.3e-9
 CHOP_TOLERANCE = 1e-9
@@ -140,15 +143,19 @@ def convert(setting):
     code, frequency = bench.trim_result(setting)
     extra = COUNTER_LINES.format(clock_start=CLOCK_START, half=CLOCK_PERIOD / 2 - 0.2e-9,
                                  period=CLOCK_PERIOD)
-    inputs = CHOPPED_INPUTS if setting.chop_en else INPUTS
+    inputs = INPUTS
+    if setting.chop_en:
+        at_trim = abs(setting.temp - trim.TRIM_TEMP) < 0.5
+        inputs = CHOPPED_INPUTS if at_trim else CHOPPED_INPUTS_AWAY_FROM_TRIM
     with ThreadPoolExecutor(max_workers=max(JOBS, 1)) as pool:
         codes = list(pool.map(lambda vin: window(setting, code, vin, extra), inputs))
     mode = "chopped" if setting.chop_en else "unchopped"
     for vin, (value, time) in zip(inputs, codes):
         print(f"code at {vin:.2f} V: {value} (valid at {time} ns, {mode})", file=sys.stderr)
     values = dict(zip(inputs, (value for value, _ in codes)))
-    results = {"code_mid": values[0.35], "code_span": values[0.6] - values[0.1],
-               "f_mid_mhz": frequency / 1e6}
+    results = {"code_span": values[0.6] - values[0.1], "f_mid_mhz": frequency / 1e6}
+    if 0.35 in values:
+        results["code_mid"] = values[0.35]
     if 1.0 in values:
         results["code_over_range"] = values[1.0]
     return results
