@@ -88,12 +88,14 @@ model-record: setup spice/aurvo_dac.spice layout
 	        --out build/model_record/{} > build/model_record_{}.log 2>&1 || true'
 	python3 scripts/model_record.py
 
-# the datasheet's figure that the sign-off does not make: the mid-scale code's sensitivity to
-# vdda and iref
+# the datasheet's figures that the sign-off does not make: the mid-scale code's sensitivity to
+# vdda and iref, and the input stage's noise estimate
 characterise: setup spice/aurvo_dac.spice layout
 	rm -rf build/characterise
 	signoff sim $(CONFIG) sensitivity --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
 	    --out build/characterise/sensitivity
+	signoff sim $(CONFIG) input_noise --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+	    --out build/characterise/input_noise
 
 # the datasheet's tables and plots from the last sign-off run of $(CONFIG) and characterise
 datasheet: plots

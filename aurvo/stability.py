@@ -1,4 +1,8 @@
-"""Phase margin of the V-to-I loop from the loop gain that benches/stability.sp writes."""
+"""Phase margin of a loop from the loop gains that a stability deck writes.
+
+With no arguments the deck's loopgain.txt is read. With several files, each margin is
+printed and phase_margin_deg is the smallest of them.
+"""
 
 import os
 import sys
@@ -27,10 +31,33 @@ def read_loop_gain(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def main():
+def margins(paths):
+    """Phase margin of each loop gain file, keyed by the file's stem."""
+    if not paths:
+        raise measure.MeasureError("no loop gain file given")
+    result = {}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise measure.MeasureError(f"{path}: missing")
+        result[path.stem] = measure.phase_margin(*read_loop_gain(path))
+    return result
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    frequency, loop = read_loop_gain(folder / "loopgain.txt")
-    print(f"phase_margin_deg = {measure.phase_margin(frequency, loop):.2f}")
+    names = argv or ["loopgain.txt"]
+    try:
+        found = margins([folder / name for name in names])
+    except measure.MeasureError as exc:
+        print(f"stability: {exc}", file=sys.stderr)
+        return 1
+    if len(found) > 1:
+        for stem, margin in found.items():
+            label = stem.removeprefix("loopgain_")
+            print(f"phase_margin_{label}_deg = {margin:.2f}")
+    print(f"phase_margin_deg = {min(found.values()):.2f}")
     return 0
 
 

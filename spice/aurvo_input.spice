@@ -7,9 +7,25 @@ xmp_s1b out1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 
 xmp_s2a out2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_s2b out2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* chopper state
+xmn_chop_inv chop_b chop vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_chop_inv chop_b chop vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* follower gates, vin to f1 and top to f2 with chop low
+* minimum size, because the follower gates draw no current. the on-resistance then adds a pole far
+* above the loop's crossover, and each toggle injects the least charge.
+xmn_sw_vin1 vin chop_b in1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_sw_vin1 vin chop in1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_sw_top1 top chop in1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_sw_top1 top chop_b in1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_sw_vin2 vin chop in2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_sw_vin2 vin chop_b in2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_sw_top2 top chop_b in2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_sw_top2 top chop in2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * matched followers
-xmp_f1 vssa vin out1 out1 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; area for offset, 1 mV is 1% at 0.1 V
-xmp_f2 vssa top out2 out2 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_f1 vssa in1 out1 out1 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; area for offset, 1 mV is 1% at 0.1 V
+xmp_f2 vssa in2 out2 out2 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * first stage tail, 1.5 uA
 xmn_ta common vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -17,31 +33,41 @@ xmn_tb common vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0
 xmn_tc common vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * first stage pair and mirror
-* the feedback follower drives the diode side, so a rising out2 lowers the pass gate through the inverting second stage.
-xmn_p1 mirror out2 common vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_p2 first out1 common vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_m1a mirror mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; wide for pair headroom at ss_cold
-xmp_m1b mirror mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_m1c mirror mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_m2a first mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_m2b first mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_m2c first mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the follower of top drives the diode side in both chop states, so a rising top lowers the pass gate through the inverting second stage.
+* the pair's gates stay on their own followers, because swapping them too would make the loop positive in one chop state.
+xmn_p1 branch1 out2 common vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_p2 branch2 out1 common vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_m1a branch1 mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long for gain, which divides the systematic offset that chopping leaves
+xmp_m1b branch1 mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_m1c branch1 mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_m2a branch2 mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_m2b branch2 mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_m2c branch2 mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* mirror roles, branch1 the diode and branch2 into the second stage with chop low
+* pmos only, because every node here sits one lvt gate-source drop below vdda. the switches carry no
+* dc current and see almost no voltage, so their resistance and leakage do not move the offset.
+* each branch has one switch to mirror and one to first, so the second stage loads both alike.
+xmp_sw_diode1 branch1 chop mirror vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_sw_diode2 branch2 chop_b mirror vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_sw_out1 branch1 chop_b first vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_sw_out2 branch2 chop first vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * second stage, 1.5 uA
 * the unit ratio of xmp_g* to the mirror matches the sink to the tail, so first sits at the mirror voltage and the systematic offset cancels.
 * the sink must not be weaker than the tail, or the miller cap drags the gate up on a falling input.
-xmp_g1 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_g2 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_g3 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_g4 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_g5 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_g6 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_g1 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_g2 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_g3 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_g4 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_g5 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_g6 gate first vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_sinka gate vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmn_sinkb gate vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmn_sinkc gate vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * miller compensation
-xr_zero gate zero vssa sky130_fd_pr__res_high_po_0p35 l=60 ; about 2/gm of the second stage, zero in the left half plane
+xr_zero gate zero vssa sky130_fd_pr__res_high_po_0p35 l=90 ; about 2/gm of the second stage, zero in the left half plane
 xc_comp zero first sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; about 0.5 pF
 
 * pass device and resistor
@@ -107,6 +133,8 @@ cw_out1 out1 vssa 5f
 cw_out2 out2 vssa 5f
 cw_common common vssa 3f
 cw_mirror mirror vssa 3f
+cw_branch1 branch1 vssa 3f
+cw_branch2 branch2 vssa 3f
 cw_first first vssa 3f
 cw_gate gate vssa 5f
 cw_zero zero vssa 2f
@@ -119,4 +147,7 @@ cw_limit limit vssa 5f
 cw_limit_bias limit_bias vssa 5f
 cw_feed feed vssa 5f
 cw_pd_b pd_b vssa 1f
+cw_in1 in1 vssa 3f
+cw_in2 in2 vssa 3f
+cw_chop_b chop_b vssa 5f
 .ends
