@@ -45,13 +45,17 @@ xmp_m2b branch2 mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.1
 xmp_m2c branch2 mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * mirror roles, branch1 the diode and branch2 into the second stage with chop low
-* pmos only, because every node here sits one lvt gate-source drop below vdda. the switches carry no
-* dc current and see almost no voltage, so their resistance and leakage do not move the offset.
-* each branch has one switch to mirror and one to first, so the second stage loads both alike.
+* transmission gates, because first falls far below the mirror during a large rising step. a pmos
+* alone stops near its threshold there and slowed a full-span step to 4 us at ss_cold.
+* each branch has one gate to mirror and one to first, so the second stage loads both alike.
 xmp_sw_diode1 branch1 chop mirror vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_sw_diode1 branch1 chop_b mirror vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp_sw_diode2 branch2 chop_b mirror vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_sw_diode2 branch2 chop mirror vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp_sw_out1 branch1 chop_b first vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_sw_out1 branch1 chop first vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp_sw_out2 branch2 chop first vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_sw_out2 branch2 chop_b first vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * second stage, 1.5 uA
 * the unit ratio of xmp_g* to the mirror matches the sink to the tail, so first sits at the mirror voltage and the systematic offset cancels.
