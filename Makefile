@@ -69,7 +69,7 @@ pending:
 
 # each block's shortest bench once at the crossings of the specification's ranges,
 # outside CI; the results go into the design notes
-CROSSING_BENCHES := stability swing_stability startup dac_ratio
+CROSSING_BENCHES := stability chop_settle swing_stability startup dac_ratio
 
 crossings: setup spice/aurvo_dac.spice layout
 	for bench in $(CROSSING_BENCHES); do \
@@ -84,7 +84,7 @@ RECORD_RUNS := $(foreach corner,tt ss_cold ff_hot,$(foreach temp,-40 27 85,$(cor
 model-record: setup spice/aurvo_dac.spice layout
 	rm -rf build/model_record
 	printf '%s\n' $(RECORD_RUNS) | xargs -P 8 -I{} sh -c 'run={}; \
-	    signoff sim $(CONFIG) model --corner $${run%_*} --at temp=$${run##*_} --samples 0 -j 1 \
+	    signoff sim $(CONFIG) model --corner $${run%_*} --at temp=$${run##*_} --at chop_en=0 --samples 0 -j 1 \
 	        --out build/model_record/{} > build/model_record_{}.log 2>&1 || true'
 	python3 scripts/model_record.py
 

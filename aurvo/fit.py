@@ -30,9 +30,16 @@ class InputStage:
     mirror_ratio: float
     ictl_max_a: float
     compression_order: float
+    # the offset with chop high; unchopped, it equals offset_v
+    offset_chop_v: float = None
 
-    def ictl(self, vin):
-        linear = np.maximum(self.mirror_ratio * (np.asarray(vin, dtype=float) - self.offset_v)
+    def __post_init__(self):
+        if self.offset_chop_v is None:
+            self.offset_chop_v = self.offset_v
+
+    def ictl(self, vin, chop=0):
+        offset = self.offset_chop_v if chop else self.offset_v
+        linear = np.maximum(self.mirror_ratio * (np.asarray(vin, dtype=float) - offset)
                             / self.resistance_ohm, 0.0)
         order = self.compression_order
         return linear / (1 + (linear / self.ictl_max_a) ** order) ** (1 / order)
@@ -65,6 +72,23 @@ def input_stage(vin, ictl, resistance_ohm, span=(0.1, 0.6), orders=np.arange(2.0
         if best is None or error < best[0]:
             best = (error, stage)
     return best[1]
+
+
+def chopped_input_stage(vin, ictl_low, ictl_high, resistance_ohm, span=(0.1, 0.6)):
+    """The stage fitted with chop low, and the offset with chop high on that stage's slope.
+
+    Returns (stage, high), where high is the chop-high curve fitted on its own, so that its
+    mirror ratio and knee can be compared with the stage's.
+    """
+    stage = input_stage(vin, ictl_low, resistance_ohm, span)
+    high = input_stage(vin, ictl_high, resistance_ohm, span)
+    vin, ictl_high = _pairs(vin, ictl_high)
+    inside = (vin >= span[0] - 1e-9) & (vin <= span[1] + 1e-9)
+
+    # least squares of ictl against vin with the slope held leaves the mean of the offsets
+    slope = stage.mirror_ratio / stage.resistance_ohm
+    stage.offset_chop_v = float(np.mean(vin[inside] - ictl_high[inside] / slope))
+    return stage, high
 
 
 def dac(ictl, tail, code, span_ictl):

@@ -28,8 +28,8 @@ def _pass_current(name):
     return f"@m.xinput.{name}.m{PASS_MODEL}[id]"
 
 
-def block_sweep(setting, code, sweep=None, name="blocks"):
-    """ictl against vin into the dac at the trimmed code, with the ring held by en low.
+def block_sweep(setting, code, sweep=None, name="blocks", chop=0):
+    """ictl against vin into the dac at the trimmed code, with chop held at one state.
 
     sweep is (start, stop, step) of vin, from 0 V to vdda by default.
     """
@@ -42,17 +42,19 @@ def block_sweep(setting, code, sweep=None, name="blocks"):
 vsupply vdda 0 {{vdd}}
 {circuit.REFERENCE_LINES}
 vinput vin 0 {MID}
-venable en 0 0
 vpd pd 0 0
-vchop chop 0 0
+vchop chop 0 {setting.vdd if chop else 0:g}
 {circuit.trim_sources(code)}
 
 xbias vdda 0 pd iref vbp aurvo_bias
 xinput vdda 0 pd chop vin vbp iref ictl aurvo_input
 vmeter_ictl ictl ictl_dac 0
 xdac 0 ictl_dac trim4 trim3 trim2 trim1 trim0 tail_a tail_b tail_c tail_r aurvo_dac
-xring vdda 0 pd en vbp iref tail_a tail_b tail_c tail_r outp outn aurvo_ring
-xd2c vdda 0 en iref outp outn fout aurvo_d2c
+
+* the ring and d2c are left off the dac's tails, because ictl does not depend on them. every
+* sweep point falls back to gmin stepping, and with the ring held by en low each one took five
+* times as long. klu halves the time again and moves ictl by under 1e-5.
+.option klu
 
 .control
 set num_threads=1
@@ -136,14 +138,16 @@ write bench.raw {' '.join(vectors)}
     return np.array(tails), np.array(frequencies)
 
 
-def chain(setting, code):
-    """fout of the whole macro in transistors at the check inputs."""
+def chain(setting, code, chop=0):
+    """fout of the whole macro in transistors at the check inputs, with chop held at one state."""
     settle, window, start = 1.0e-6, 0.8e-6, 0.3e-6
     span = settle + window
     points = circuit.steps(CHAIN_INPUTS, start + span, span)
     stop = start + len(CHAIN_INPUTS) * span
-    text = circuit.deck(setting, setting.temp, code, points, 0.2e-6, stop, ["v(fbuf)"], step=1e-9)
-    waves = circuit.simulate(setting, "chain", text, timeout_s=900)
+    text = circuit.deck(setting, setting.temp, code, points, 0.2e-6, stop, ["v(fbuf)"], step=1e-9,
+                        chop_start=chop)
+    name = f"chain_chop{chop}" if setting.chop_en else "chain"
+    waves = circuit.simulate(setting, name, text, timeout_s=900)
     frequencies = []
     for index in range(len(CHAIN_INPUTS)):
         begin = start + index * span + settle
@@ -152,9 +156,10 @@ def chain(setting, code):
     return np.array(frequencies)
 
 
-def parameters_text(stage, m0, dac_offset, ring, code):
+def parameters_text(stage, m0, dac_offset, ring, code, chop_en=False):
     values = [("RESISTANCE_OHM", stage.resistance_ohm), ("OFFSET_V", stage.offset_v),
-              ("MIRROR_RATIO", stage.mirror_ratio), ("ICTL_MAX_A", stage.ictl_max_a),
+              ("OFFSET_CHOP_V", stage.offset_chop_v), ("MIRROR_RATIO", stage.mirror_ratio),
+              ("ICTL_MAX_A", stage.ictl_max_a),
               ("COMPRESSION_ORDER", stage.compression_order), ("DAC_M0", m0),
               ("DAC_OFFSET_A", dac_offset),
               ("RING_GAIN_HZ_PER_A", ring.gain_hz_per_a), ("RING_OFFSET_A", ring.offset_a),
@@ -162,11 +167,12 @@ def parameters_text(stage, m0, dac_offset, ring, code):
               ("DEFICIT_TAIL_A", ring.deficit_tail_a), ("DEFICIT_CURRENT_A", ring.deficit_current_a),
               ("RAMP_START_V", SPAN[0]), ("RAMP_STOP_V", SPAN[1])]
     lines = [f"localparam real {name} = {value:.9g};" for name, value in values]
-    lines += [f"localparam int TRIM_CODE = {code};", f"localparam int RAMP_WINDOWS = {RAMP_WINDOWS};"]
+    lines += [f"localparam int TRIM_CODE = {code};", f"localparam int RAMP_WINDOWS = {RAMP_WINDOWS};",
+              f"localparam bit CHOP_EN = 1'b{int(chop_en)};"]
     return "\n".join(lines) + "\n"
 
 
-def run_model(folder, parameters):
+def run_model(folder, parameters, states=(0,)):
     """Compile and run the model with the counter; return (points, windows)."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "model_parameters.svh").write_text(parameters)
@@ -181,11 +187,12 @@ def run_model(folder, parameters):
     (folder / "model_tb.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0 or "done" not in ran.stdout.split():
         raise ngspice.SimulationError(f"model run did not finish; see {folder / 'model_tb.log'}")
-    return parse_model_log(ran.stdout)
+    return parse_model_log(ran.stdout, states)
 
 
-def parse_model_log(text):
-    points, windows = {}, []
+def parse_model_log(text, states=(0,)):
+    """Frequencies at the check inputs by chop state, {state: {vin: hz}}, and the windows."""
+    points, windows = {state: {} for state in states}, []
     for line in text.splitlines():
         words = line.split()
         if not words or words[0] in ("done", "VCD") or line.startswith(("VCD", "WARNING")):
@@ -193,8 +200,8 @@ def parse_model_log(text):
         if "$finish" in line:
             continue
         try:
-            if words[0] == "point" and len(words) == 3:
-                points[round(float(words[1]), 6)] = float(words[2])
+            if words[0] == "point" and len(words) == 4 and int(words[1]) in points:
+                points[int(words[1])][round(float(words[2]), 6)] = float(words[3])
                 continue
             if words[0] == "window" and len(words) == 3:
                 windows.append((int(words[1]), float(words[2])))
@@ -202,9 +209,10 @@ def parse_model_log(text):
         except ValueError:
             pass
         raise ngspice.SimulationError(f"model log: unreadable line {line!r}")
-    missing = [vin for vin in CHAIN_INPUTS if round(vin, 6) not in points]
-    if missing:
-        raise ngspice.SimulationError(f"model log: no frequency at {missing}")
+    for state in states:
+        missing = [vin for vin in CHAIN_INPUTS if round(vin, 6) not in points[state]]
+        if missing:
+            raise ngspice.SimulationError(f"model log: no frequency at {missing} with chop {state}")
     if not windows:
         raise ngspice.SimulationError("model log: no windows")
     return points, windows
@@ -219,38 +227,51 @@ def write_csv(path, header, rows):
 
 def model(setting):
     code = bench.trimmed(setting)
+    states = (0, 1) if setting.chop_en else (0,)
 
     # the whole chain in transistors needs only the trim, so it runs beside the block curves
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        chain_run = pool.submit(chain, setting, code)
-        results = fitted_model(setting, code, chain_run)
+    with ThreadPoolExecutor(max_workers=len(states)) as pool:
+        chain_runs = {state: pool.submit(chain, setting, code, state) for state in states}
+        results = fitted_model(setting, code, chain_runs)
     return results
 
 
-def fitted_model(setting, code, chain_run):
+def fitted_model(setting, code, chain_runs):
+    states = tuple(chain_runs)
+
     # the ring's curve spans the control currents at the ends of the span, so those two points
     # come first and the ring runs beside the input stage's whole sweep
-    ends = block_sweep(setting, code, (SPAN[0], SPAN[1], SPAN[1] - SPAN[0]), "span_ends")
-    if not np.allclose(ends["vin"], SPAN):
-        raise ngspice.SimulationError(f"span end points at {ends['vin']} V")
-    controls = np.geomspace(ends["ictl"][0], 1.03 * ends["ictl"][1], RING_POINTS)
-    # the input sweep converges slowly point by point, so its two halves run side by side too
-    steps = int(round(setting.vdd / SWEEP_STEP))
-    middle = (steps // 2) * SWEEP_STEP
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    ends = []
+    for state in states:
+        name = f"span_ends_chop{state}" if setting.chop_en else "span_ends"
+        ends.append(block_sweep(setting, code, (SPAN[0], SPAN[1], SPAN[1] - SPAN[0]), name, state))
+        if not np.allclose(ends[-1]["vin"], SPAN):
+            raise ngspice.SimulationError(f"span end points at {ends[-1]['vin']} V")
+    lowest = min(end["ictl"][0] for end in ends)
+    highest = max(end["ictl"][1] for end in ends)
+    controls = np.geomspace(lowest, 1.03 * highest, RING_POINTS)
+    with ThreadPoolExecutor(max_workers=1) as pool:
         ring_run = pool.submit(ring_curve, setting, code, controls)
-        upper_run = pool.submit(block_sweep, setting, code,
-                                (middle + SWEEP_STEP, setting.vdd, SWEEP_STEP), "blocks_upper")
-        lower = block_sweep(setting, code, (0, middle, SWEEP_STEP), "blocks_lower")
-        upper = upper_run.result()
+        sweeps = {state: block_sweep(setting, code, None,
+                                     f"blocks_chop{state}" if setting.chop_en else "blocks", state)
+                  for state in states}
         tails, frequencies = ring_run.result()
-    sweep = {key: np.concatenate([lower[key], upper[key]]) for key in lower}
 
     # input stage
+    sweep = sweeps[0]
     vin = sweep["vin"]
     inside = (vin >= SPAN[0] - 1e-9) & (vin <= SPAN[1] + 1e-9)
     resistance = float(np.mean(sweep["top"][inside] / sweep["pass"][inside]))
-    stage = fit.input_stage(vin, sweep["ictl"], resistance, SPAN)
+    if setting.chop_en:
+        if not np.array_equal(vin, sweeps[1]["vin"]):
+            raise ngspice.SimulationError("the chop states were swept at different inputs")
+        stage, high = fit.chopped_input_stage(vin, sweep["ictl"], sweeps[1]["ictl"], resistance, SPAN)
+        print(f"chop high on its own: offset {high.offset_v * 1e3:+.3f} mV, "
+              f"mirror {high.mirror_ratio:.4f} ({100 * (high.mirror_ratio / stage.mirror_ratio - 1):+.3f}%), "
+              f"ictl max {high.ictl_max_a * 1e6:.3f} uA (order {high.compression_order:g})",
+              file=sys.stderr)
+    else:
+        stage = fit.input_stage(vin, sweep["ictl"], resistance, SPAN)
 
     # dac and ring over the control currents that the span gives at this corner
     m0, dac_offset = fit.dac(controls, tails, code, (0, np.inf))
@@ -258,7 +279,8 @@ def fitted_model(setting, code, chain_run):
     ring = fit.ring(tails, frequencies)
     kappa = (ring.offset_a + dac_offset) / (ratio * stage.ictl(MID) + dac_offset + ring.offset_a)
 
-    print(f"trim code {code}; R {resistance / 1e3:.2f} kOhm, offset {stage.offset_v * 1e3:+.2f} mV, "
+    chopped = f" ({stage.offset_chop_v * 1e3:+.2f} mV with chop high)" if setting.chop_en else ""
+    print(f"trim code {code}; R {resistance / 1e3:.2f} kOhm, offset {stage.offset_v * 1e3:+.2f} mV{chopped}, "
           f"mirror {stage.mirror_ratio:.4f}, ictl max {stage.ictl_max_a * 1e6:.2f} uA "
           f"(order {stage.compression_order:g}); dac ratio {ratio:.4f} (M0 {m0:.4f}), "
           f"offset {dac_offset * 1e9:+.0f} nA; "
@@ -271,25 +293,29 @@ def fitted_model(setting, code, chain_run):
         print(f"ring {tail * 1e6:.3f} uA: {frequency / 1e6:.3f} MHz, "
               f"fit {ring.frequency(tail) / frequency * 100 - 100:+.2f}%", file=sys.stderr)
 
-    # model with the counter
-    points, windows = run_model(setting.folder / "model", parameters_text(stage, m0, dac_offset, ring, code))
+    # model with the counter, in the chopped mode when the strap is high
+    parameters = parameters_text(stage, m0, dac_offset, ring, code, setting.chop_en)
+    points, windows = run_model(setting.folder / "model", parameters, states)
     codes = np.array([value for value, _ in windows])
     ramp = np.array([volts for _, volts in windows])
     inl = measure.inl_pct_fs(ramp, codes)
 
-    # whole chain in transistors
-    measured = chain_run.result()
-    errors = []
-    for vin_point, frequency in zip(CHAIN_INPUTS, measured):
-        predicted = points[round(vin_point, 6)]
-        errors.append(100 * (predicted / frequency - 1))
-        print(f"vin {vin_point:.3f} V: transistors {frequency / 1e6:.3f} MHz, "
-              f"model {predicted / 1e6:.3f} MHz ({errors[-1]:+.2f}%)", file=sys.stderr)
+    # whole chain in transistors, each chop state against its own model curve
+    errors, rows = [], []
+    for state in states:
+        measured = chain_runs[state].result()
+        for vin_point, frequency in zip(CHAIN_INPUTS, measured):
+            predicted = points[state][round(vin_point, 6)]
+            errors.append(100 * (predicted / frequency - 1))
+            rows.append((vin_point, frequency, predicted) + ((state,) if setting.chop_en else ()))
+            label = f" chop {state}" if setting.chop_en else ""
+            print(f"vin {vin_point:.3f} V{label}: transistors {frequency / 1e6:.3f} MHz, "
+                  f"model {predicted / 1e6:.3f} MHz ({errors[-1]:+.2f}%)", file=sys.stderr)
 
     # records for the datasheet's plots
     write_csv(setting.folder / "model_windows.csv", ["vin_v", "code"], zip(ramp, codes))
-    write_csv(setting.folder / "model_chain.csv", ["vin_v", "transistors_hz", "model_hz"],
-              [(v, f, points[round(v, 6)]) for v, f in zip(CHAIN_INPUTS, measured)])
+    write_csv(setting.folder / "model_chain.csv",
+              ["vin_v", "transistors_hz", "model_hz"] + (["chop"] if setting.chop_en else []), rows)
     write_csv(setting.folder / "model_ring.csv", ["ictl_a", "tail_a", "frequency_hz"],
               zip(controls, tails, frequencies))
 

@@ -6,9 +6,11 @@ module model_tb;
 
     localparam int    PERIODS      = 200;
     localparam real   WINDOW_NS    = 8000.0;
-    // a window's count reaches code about 6 us after the window's middle
-    localparam real   WINDOW_LAG_NS = 6000.0;
+    // a window's count reaches code about 6 us after the window's middle, and a pair's mean
+    // half a window later
+    localparam real   WINDOW_LAG_NS = CHOP_EN ? 10000.0 : 6000.0;
     localparam real   RAMP_STEP_NS = 100.0;
+    localparam int    POINT_STATES = CHOP_EN ? 2 : 1;
 
     real        vin = 0.0;
     real        frequency_hz;
@@ -18,11 +20,19 @@ module model_tb;
     logic       fout;
     logic [7:0] code;
     logic       valid;
+    logic       counter_chop;
+    logic       chop;
+    logic       chop_held = 1'b0;
+    logic       holding = 1'b1;
     real        ramp_start_ns;
+
+    // the check points hold chop in each state, the ramp takes it from the counter
+    assign chop = holding ? chop_held : counter_chop;
 
     aurvo_model #(
         .RESISTANCE_OHM     (RESISTANCE_OHM),
         .OFFSET_V           (OFFSET_V),
+        .OFFSET_CHOP_V      (OFFSET_CHOP_V),
         .MIRROR_RATIO       (MIRROR_RATIO),
         .ICTL_MAX_A         (ICTL_MAX_A),
         .COMPRESSION_ORDER  (COMPRESSION_ORDER),
@@ -37,7 +47,7 @@ module model_tb;
     ) model (
         .vin          (vin),
         .en           (en),
-        .chop         (1'b0),
+        .chop         (chop),
         .trim         (TRIM_CODE[4:0]),
         .fout         (fout),
         .ictl_a       (),
@@ -46,12 +56,14 @@ module model_tb;
     );
 
     aurvo_counter counter (
-        .fout  (fout),
-        .clk   (clk),
-        .rst_n (rst_n),
-        .en    (en),
-        .code  (code),
-        .valid (valid)
+        .fout    (fout),
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .en      (en),
+        .chop_en (CHOP_EN),
+        .code    (code),
+        .valid   (valid),
+        .chop    (counter_chop)
     );
 
     always #500 clk = ~clk;
@@ -66,14 +78,15 @@ module model_tb;
         return RAMP_START_V + share * (RAMP_STOP_V - RAMP_START_V);
     endfunction
 
-    // fout frequency at one input
-    task automatic measure_point(input real volts);
+    // fout frequency at one input and chop state
+    task automatic measure_point(input real volts, input logic state);
         realtime first;
         vin = volts;
+        chop_held = state;
         repeat (4) @(posedge fout);
         first = $realtime;
         repeat (PERIODS) @(posedge fout);
-        $display("point %.6f %.9e", volts, PERIODS / ($realtime - first) * 1e9);
+        $display("point %0d %.6f %.9e", state, volts, PERIODS / ($realtime - first) * 1e9);
     endtask
 
     always @(posedge clk)
@@ -98,12 +111,14 @@ module model_tb;
         while (!$feof(points)) begin
             status = $fscanf(points, "%f\n", volts);
             if (status == 1)
-                measure_point(volts);
+                for (int state = 0; state < POINT_STATES; state++)
+                    measure_point(volts, state[0]);
         end
         $fclose(points);
 
         // slow ramp over the span, one code per several windows
         vin = RAMP_START_V;
+        holding = 1'b0;
         repeat (3) @(posedge valid);
         ramp_start_ns = $realtime;
         while ($realtime < ramp_start_ns + (RAMP_WINDOWS + 1) * WINDOW_NS) begin

@@ -25,7 +25,9 @@ def figure(log, name):
 
 
 def row(run, corner, temperature):
-    logs = sorted(run.glob("spec/model/*/command.log"))
+    # the chopped rows' runs sit beside the unchopped one, which the table reads
+    logs = sorted(log for log in run.glob("spec/model/*/command.log")
+                  if "chop_en_1" not in log.parent.name)
     if len(logs) != 1:
         return [corner, f"{temperature}", "no run"] + [""] * 5
     folder = logs[0].parent

@@ -3,7 +3,7 @@ import pytest
 
 from aurvo import fit, measure, ngspice
 from aurvo.measure import MeasureError
-from aurvo.model import CHAIN_INPUTS, parse_model_log
+from aurvo.model import CHAIN_INPUTS, parameters_text, parse_model_log
 
 
 # inl
@@ -66,6 +66,51 @@ def test_input_stage_recovers_its_parameters():
     assert np.abs(found.ictl(vin) - ictl).max() < 0.01 * ictl.max()
 
 
+def chopped_curves(offset_low, offset_high, mirror_high=0.5):
+    vin = np.arange(0, 1.8001, 0.025)
+    low = fit.InputStage(73e3, offset_low, 0.5, 6.0e-6, 12.0).ictl(vin)
+    high = fit.InputStage(73e3, offset_high, mirror_high, 6.0e-6, 12.0).ictl(vin)
+    return vin, low, high
+
+
+@pytest.mark.parametrize("offset_low, offset_high", [(-0.002, 0.0025), (0.003, -0.001)])
+def test_chopped_input_stage_finds_both_offsets(offset_low, offset_high):
+    vin, low, high = chopped_curves(offset_low, offset_high)
+    stage, alone = fit.chopped_input_stage(vin, low, high, 73e3)
+    assert stage.offset_v == pytest.approx(offset_low, abs=3e-4)
+    assert stage.offset_chop_v == pytest.approx(offset_high, abs=3e-4)
+    assert stage.offset_chop_v - stage.offset_v == pytest.approx(offset_high - offset_low, abs=1e-5)
+    assert alone.offset_v == pytest.approx(offset_high, abs=3e-4)
+    assert stage.mirror_ratio == pytest.approx(alone.mirror_ratio, rel=1e-3)
+    inside = (vin >= 0.1) & (vin <= 0.6)
+    assert np.abs(stage.ictl(vin[inside], chop=1) / high[inside] - 1).max() < 2e-3
+    assert np.abs(stage.ictl(vin[inside]) / low[inside] - 1).max() < 2e-3
+
+
+def test_chopped_input_stage_keeps_the_low_state_slope():
+    vin, low, high = chopped_curves(0.001, 0.001, mirror_high=0.51)
+    stage, alone = fit.chopped_input_stage(vin, low, high, 73e3)
+    assert stage.mirror_ratio == pytest.approx(0.5, rel=2e-3)
+    assert alone.mirror_ratio == pytest.approx(0.51, rel=2e-3)
+
+
+def test_unchopped_stage_has_one_offset():
+    stage = fit.InputStage(73e3, 0.002, 0.5, 6.0e-6, 12.0)
+    assert stage.offset_chop_v == 0.002
+    assert stage.ictl(0.35, chop=1) == stage.ictl(0.35)
+
+
+def test_chopped_input_stage_refuses_bad_curves():
+    vin, low, high = chopped_curves(0.0, 0.0)
+    with pytest.raises(MeasureError):
+        fit.chopped_input_stage(vin, low, high[:-1], 73e3)
+    high[10] = np.nan
+    with pytest.raises(MeasureError):
+        fit.chopped_input_stage(vin, low, high, 73e3)
+    with pytest.raises(MeasureError):
+        fit.chopped_input_stage(vin, low, 1e-6 - low, 73e3)
+
+
 def test_input_stage_refuses_a_falling_curve():
     vin = np.linspace(0, 1, 41)
     with pytest.raises(MeasureError):
@@ -124,8 +169,9 @@ def test_ring_refuses_bad_curves():
 
 # model log
 
-def model_log(windows=((0, 0.1), (128, 0.35), (255, 0.6))):
-    lines = [f"point {vin:.6f} {30e6 + vin * 1e7:.9e}" for vin in CHAIN_INPUTS]
+def model_log(windows=((0, 0.1), (128, 0.35), (255, 0.6)), states=(0,)):
+    lines = [f"point {state} {vin:.6f} {30e6 + vin * 1e7 + state * 1e5:.9e}"
+             for vin in CHAIN_INPUTS for state in states]
     lines += [f"window {code} {vin:.6f}" for code, vin in windows]
     lines += ["done", "benches/model_tb.sv:107: $finish called at 1 (1ps)"]
     return "\n".join(lines) + "\n"
@@ -133,8 +179,26 @@ def model_log(windows=((0, 0.1), (128, 0.35), (255, 0.6))):
 
 def test_model_log_reads_points_and_windows():
     points, windows = parse_model_log(model_log())
-    assert points[0.31] == pytest.approx(30e6 + 3.1e6)
+    assert list(points) == [0]
+    assert points[0][0.31] == pytest.approx(30e6 + 3.1e6)
     assert windows == [(0, 0.1), (128, 0.35), (255, 0.6)]
+
+
+def test_model_log_reads_both_chop_states():
+    points, _ = parse_model_log(model_log(states=(0, 1)), states=(0, 1))
+    assert points[0][0.51] == pytest.approx(30e6 + 5.1e6)
+    assert points[1][0.51] == pytest.approx(30e6 + 5.1e6 + 1e5)
+    swapped, _ = parse_model_log(model_log(states=(1, 0)), states=(0, 1))
+    assert swapped == points
+
+
+def test_model_log_refuses_a_missing_or_stray_chop_state():
+    with pytest.raises(ngspice.SimulationError):
+        parse_model_log(model_log(), states=(0, 1))
+    with pytest.raises(ngspice.SimulationError):
+        parse_model_log(model_log(states=(0, 1)))
+    with pytest.raises(ngspice.SimulationError):
+        parse_model_log(model_log().replace("point 0 0.310000", "point x 0.310000"))
 
 
 def test_model_log_refuses_garbled_or_short_logs():
@@ -144,3 +208,20 @@ def test_model_log_refuses_garbled_or_short_logs():
         parse_model_log(model_log(windows=()))
     with pytest.raises(ngspice.SimulationError):
         parse_model_log("\n".join(model_log().splitlines()[1:]))
+    with pytest.raises(ngspice.SimulationError):
+        parse_model_log(model_log().replace("point 0 0.110000", "point 0.110000"))
+
+
+# model parameters
+
+def test_parameters_carry_the_strap_and_both_offsets():
+    ring = fit.Ring(5.5e12, -0.15e-6, 0.2e-9)
+    unchopped = fit.InputStage(73e3, -0.002, 0.5, 6.0e-6, 12.0)
+    text = parameters_text(unchopped, 1.5, 90e-9, ring, 17)
+    assert "localparam real OFFSET_CHOP_V = -0.002;" in text
+    assert "localparam bit CHOP_EN = 1'b0;" in text
+    chopped = fit.InputStage(73e3, -0.002, 0.5, 6.0e-6, 12.0, 0.0015)
+    text = parameters_text(chopped, 1.5, 90e-9, ring, 17, chop_en=True)
+    assert "localparam real OFFSET_V = -0.002;" in text
+    assert "localparam real OFFSET_CHOP_V = 0.0015;" in text
+    assert "localparam bit CHOP_EN = 1'b1;" in text
