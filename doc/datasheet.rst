@@ -9,7 +9,7 @@ three-stage differential ring, and a counter counts the ring's rising edges over
 32 MHz reads 128. After the production trim, 0.35 V gives 32 MHz at 27 °C.
 
 The macro is the analog subcircuit ``aurvo`` (spice/aurvo.spice), with the ports
-``vdda vssa vin iref pd en trim4 trim3 trim2 trim1 trim0 fout`` in that order, beside the
+``vdda vssa vin iref pd en chop trim4 trim3 trim2 trim1 trim0 fout`` in that order, beside the
 counter module ``aurvo_counter`` (rtl/aurvo_counter.sv). The ring and the trim DAC are drawn
 hard blocks. The bias, input stage and converter are schematics.
 
@@ -20,11 +20,13 @@ Block diagram
 
             vdda                                                                      vddd
    vin --> aurvo_input --ictl--> aurvo_dac --tail_a,b,c,r--> aurvo_ring --outp,outn--> aurvo_d2c --fout--> aurvo_counter --> code[7:0]
-           followers, OTA,       NMOS diode, base          three delay cells,                                ^    ^    ^      valid
-           pass device, R        and binary legs           replica and swing loop                            clk  rst_n en
+           followers, OTA,       NMOS diode, base          three delay cells,                                ^    ^    ^   ^  valid
+           pass device, R,       and binary legs           replica and swing loop                            clk  rst_n en chop_en
+           chopper
    iref -> aurvo_bias --vbp, vbn--> input stage, tail offsets, keep-alive tails, swing reference, converter
    en ---> ring preset, converter, counter windows
    pd ---> bias clamps, input stage, replica (power-down)
+   chop <-- aurvo_counter, to the input stage's chopper (chopped mode)
 
 A PMOS source follower lifts the input, and an OTA drives an NMOS pass device so that the top
 of a poly resistor R follows the input. The current vin/R is mirrored one to one into
@@ -48,14 +50,19 @@ iref     input     2 uA typical    reference current sunk into the macro, the ra
 pd       input     CMOS            power-down, active high; every current of the macro stops
 en       input     CMOS            starts the ring, the converter and the counter's windows;
                                    low while pd is high
+chop     input     CMOS            chopper state of the input stage, from the counter's chop
 trim4:0  input     CMOS            trim code, static after the production trim
 fout     output    CMOS            ring clock, also the counter's clock
 vddd     supply    as vdda         counter supply
 vssd     supply    0 V             counter ground
 clk      input     1 MHz           system clock, a window is 8 cycles
 rst_n    input     CMOS            asynchronous reset, active low, released while en is low
+chop_en  input     CMOS            chopped mode, a strap set before the production trim and
+                                   never changed after it
 code7:0  output    CMOS            latest code
 valid    output    CMOS            high for one clk cycle with each new code
+chop     output    CMOS            chopper state, to the macro's chop pin; low while chop_en is
+                                   low
 ======== ========= =============== ===============================================================
 
 Operating conditions

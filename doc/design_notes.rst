@@ -368,6 +368,75 @@ Compensation zero
    more than once, from a right-half-plane zero near the crossover and then a left-half-plane
    zero set too low. The zero resistor is now about 2/gm of the second stage.
 
+Chopped input
+-------------
+
+The chopper swaps the follower gates through minimum CMOS transmission gates and the mirror's
+roles through minimum PMOS switches, and leaves the pair's gates on their own followers, so the
+loop keeps its sense in both states (design review, R20). Figures below come from scratch runs
+of the project's benches on the schematic input stage with the extracted DAC, unless the
+sign-off run is named.
+
+Systematic offset left by the chopper
+   With the chopper on the OTA of the time the offset without mismatch was 0.28 mV at tt and
+   0.73 mV at ff_hot (0.35 V), and chopping does not remove it. The second-stage PMOS units
+   (lvt, l=1) sit about 1 V further from their drain than the mirror diode, so drain-induced
+   barrier lowering let them carry about 7% more than their ratio. That held first 10 mV above
+   the mirror node, and the first stage's gain of 37 divided it only to 0.28 mV. The mirror and
+   second-stage units are now w=4 l=2, the same gate area: the gain is 67 and the offset
+   0.03 mV at tt (-0.58 mV at ff_hot, 0.1 V, where the tail has little drain voltage). Units of
+   w=8 l=2 halved the mirror pole and left 53 degrees at ff_hot, and a pair at l=4 left 32 to
+   47 degrees, so neither was kept.
+
+Margin after the longer mirror
+   The longer mirror moved its pole down, and the V-to-I loop kept 56.5 degrees at ff_hot,
+   0.6 V. The Miller zero resistor went from l=60 to l=90 (about 2/gm of the second stage),
+   which restored 71 degrees or more. A larger Miller capacitor also served but slowed the loop.
+
+Slow full-span step
+   With PMOS switches alone on the mirror's roles, a step of vin from 0.1 to 0.6 V took about
+   4 us to settle at ss_cold, against 0.5 us before the chopper (chop_settle deck, ss_cold, and
+   the same deck with the earlier netlist). During the step first falls far below the mirror
+   node, where a PMOS switch with its gate at vssa stops near its threshold and starves the
+   discharge of first and of the Miller capacitor. The four switches are transmission gates, and
+   the step settles within 0.5 us again, with the offset and the margins unchanged.
+
+Loop gain below the first point
+   With 71 dB of loop gain the dominant pole fell below 1 kHz, the first point of the sweep, and
+   the phase margin script refused the curve. The sweep now starts at 1 Hz.
+
+False slow settling
+   The first settling runs showed ictl creeping back over microseconds by up to 4% after a
+   toggle, with tens of nA in the gates of the chop driver. It was the trapezoidal integration
+   ringing on the current into the DAC line's capacitance, and gear integration removes it, so
+   the settling deck uses gear. Without mismatch both chop states give the same ictl, so the
+   settling row at the three corners only sees the toggle's glitch (0.5 ns). A settling row over
+   ten mismatch samples at tt shows the loop re-settling by the offset that chopping cancels
+   (230 to 320 ns over three samples).
+
+Unchopped offset
+   The architecture puts the loop's offset at about 2 mV at one sigma. Ten samples of the
+   chop_offset bench at tt read 3.8 mV at one sigma with chop low (4.4 mV before the chopper),
+   inside the 5 mV budget, and -0.015 to +0.127 mV with the two states averaged.
+
+Chop timing at the counter
+   chop toggles at the clk edge where the sample that closes a window enters the first
+   synchroniser flip-flop, two clk edges before that sample reaches the window arithmetic. Every
+   ring edge of a window then falls in one chop state, apart from the synchroniser's one-edge
+   uncertainty and the half period that the ring finishes at the old frequency. A count checked
+   only to one edge cannot show a missing rounding term, so the counter bench's odd-sum case sets
+   the two states' mean to 256.5 counts and checks every code exactly against the rounded mean of
+   its two counts.
+
+Chop in the conversion bench
+   The conversion bench replays the counter on the logic edges of each transistor run. chop is
+   the one signal that flows back from the counter into the macro, and it depends on clk, rst_n
+   and en alone, so the bench drives chop on the clk edges where the counter toggles it, and the
+   run fails unless the replayed counter toggles chop within 1 ns of each of them and nowhere
+   else. A chopped code needs two windows, so a chopped run costs about twice an unchopped one.
+   The chopped mid-scale code is read only where the part runs at its trim temperature (tt),
+   and the span at every corner.
+
 Trim DAC
 --------
 

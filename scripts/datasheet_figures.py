@@ -35,6 +35,15 @@ def logged(path, name):
     return float(match[-1])
 
 
+def deck_figure(path, name):
+    """A figure that a deck or its post script printed as 'name = number'."""
+    text = path.read_text() if path.exists() else ""
+    match = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.M)
+    if not match:
+        raise SystemExit(f"{path}: no {name}")
+    return float(match[-1])
+
+
 def corner_figure(spec, bench, corner, name):
     return logged(spec / bench / corner / "command.log", name)
 
@@ -146,14 +155,48 @@ def main():
         f"startup, {SIGNOFF}, {EXTRACTED}")
     add("the same with mismatch", "10 samples at tt", *spread(every("startup_mismatch"), 0)[:1], "",
         spread(every("startup_mismatch"), 0)[1], "ns", f"startup, {SIGNOFF}, {EXTRACTED}")
-    add("V-to-I loop phase margin", "0.1 and 0.6 V", f"{min(every('stability')):.1f}", "", "",
-        "deg", f"stability, {SIGNOFF}, schematic")
+    add("V-to-I loop phase margin", "0.1 and 0.6 V, both chop states",
+        f"{min(every('stability')):.1f}", "", "", "deg", f"stability, {SIGNOFF}, schematic")
     add("swing loop phase margin", "0.1 and 0.6 V, the ring as load",
         f"{min(every('stability_swing')):.1f}", "", "", "deg",
         f"swing_stability, {SIGNOFF}, {EXTRACTED}")
     duty = every("converter_duty_min") + every("converter_duty_max")
     add("fout duty cycle", "lowest ring frequency to 110 MHz", *spread(duty, 1)[:1], "",
         spread(duty, 1)[1], "%", f"duty, {SIGNOFF}, {EXTRACTED}")
+
+    # chopped mode
+    unchopped = [deck_figure(path, "offset_unchopped_mv") for path in sorted((spec / "chop_offset").glob("tt_sample_*/run.log"))]
+    if not unchopped:
+        raise SystemExit(f"{spec / 'chop_offset'}: no sample runs")
+    add("V-to-I input offset, chop low", "0.35 V, 10 samples at tt", *spread(unchopped, 2)[:1], "",
+        spread(unchopped, 2)[1], "mV", f"chop_offset, {SIGNOFF}, schematic")
+    add("the same, both chop states averaged", "0.35 V, 10 samples at tt",
+        *spread(every("chop_offset"), 3)[:1], "", spread(every("chop_offset"), 3)[1], "mV",
+        f"chop_offset, {SIGNOFF}, schematic")
+    add("ictl settling after a chop toggle", "to 1%, 0.1 and 0.6 V, 10 samples at tt",
+        *spread(every("chop_settle_mismatch"), 0)[:1], "", spread(every("chop_settle_mismatch"), 0)[1],
+        "ns", f"chop_settle, {SIGNOFF}, schematic")
+    chopped_trims = every("midscale_after_trim_chopped")
+    add("fout at 0.35 V after trim, chopped", "27 C, mean of both states, each corner's supply",
+        *spread(chopped_trims, 2)[:1], f"{at('midscale_after_trim_chopped', 'tt chop_en=1'):.2f}",
+        spread(chopped_trims, 2)[1], "MHz", f"convert, {SIGNOFF}, {EXTRACTED}")
+    add("code at 0.35 V, chopped", "27 C", "", f"{at('conversion_midscale_chopped', 'tt chop_en=1'):.0f}",
+        "", "LSB", f"convert, {SIGNOFF}, {EXTRACTED}")
+    add("code span, chopped", "0.1 to 0.6 V", f"{min(every('conversion_span_chopped')):.0f}", "", "",
+        "LSB", f"convert, {SIGNOFF}, {EXTRACTED}")
+    add("INL, chopped", "unclamped codes, least-squares line", "",
+        f"{at('linearity_chopped', 'tt chop_en=1'):.2f}", "", "% FS", f"model, {SIGNOFF} (model)")
+    add("model against transistors, chopped", "six inputs, each chop state", "",
+        f"{at('model_agreement_chopped', 'tt chop_en=1'):.2f}", "", "%",
+        f"model, {SIGNOFF}, {EXTRACTED}")
+    noise_spec = characterise / "input_noise" / "spec"
+    for name, condition in (("noise_total_uv_rms", "10 Hz to 62.5 kHz, referred to vin"),
+                            ("noise_white_uv_rms", "the same without 1/f noise")):
+        values = [deck_figure(noise_spec / "input_noise" / corner / "post.log", name)
+                  for corner in CORNERS]
+        add("input stage noise estimate" if name == "noise_total_uv_rms" else "",
+            condition, *spread(values, 1)[:1], f"{values[0]:.1f}", spread(values, 1)[1], "uV rms",
+            "input_noise (.noise), characterisation, schematic")
 
     # counter
     add("counter routing violations", "stock OpenROAD flow, sky130hd", "",
