@@ -102,6 +102,38 @@ and the macro draws 9 nA at tt and 0.19 uA at ff_hot. An input above the span, u
 reads 255, and ictl is limited to about 1.10 to 1.16 times its value at 0.6 V (a DC sweep of the
 input stage and the DAC, schematic), so the current stays within 1.15 times that at 0.6 V.
 
+Chopped mode
+------------
+
+The input stage's offset (its followers, the OTA's pair and its mirror) shifts the transfer, and
+after the trim at 0.35 V it moves the codes at the ends of the span. With the strap chop_en high
+the counter drives the macro's chop pin, and the input stage's chopper swaps the gates of its two
+followers (vin and the top of R) and the roles of the OTA's mirror (which drain is the diode and
+which drives the second stage). The offset of each of those devices changes sign with chop, and
+the loop keeps its sense in both states. chop toggles on the clk edge that takes the Gray sample
+closing a window, so every window is counted in one chop state, and each code is the mean of the
+last two windows' counts, rounded half up:
+
+   code = clamp(((n\ :sub:`k` + n\ :sub:`k-1` + 1) >> 1) - 128, 0, 255)
+
+The offset and the input stage's 1/f noise cancel in the mean, and codes still come every 8 us.
+The first valid after en comes at the end of the second window. The OTA's systematic offset does
+not change sign with chop and is held under 0.2 mV by the OTA itself.
+
+chop_en is a strap like trim[4:0]. The offset that chopping removes is otherwise part of the
+trimmed transfer, so one trim code does not serve both modes: chop_en must be set before the
+production trim, which then runs in that mode, and it must never change afterwards. With
+chop_en low chop stays low, and the counter and the macro behave exactly as without the mode.
+
+After a toggle the V-to-I loop settles again within the time given in the electrical
+characteristics, and the settling error of one window is returned by the next, because the
+toggles alternate in direction. The input stage's noise in the table is an estimate from a
+.noise analysis of the input stage with its loop closed, referred to vin and integrated from
+10 Hz to 62.5 kHz, because ngspice has no periodic noise analysis. The 1/f part is the sum of the
+flicker generators that ngspice reports, and the white part the rest. In the chopped mode the
+1/f part of the followers and the OTA is removed, but the output mirror, which sits after the
+chopper, keeps its own.
+
 Electrical characteristics
 --------------------------
 
@@ -155,6 +187,8 @@ en rising to the first valid                 11th clk rising edge               
 valid high time                              1 clk cycle (1000 ns)                      counter_tb
 valid period while en is high                8 clk cycles (8 us)                        counter_tb
 en falling to the last valid                 up to the 2nd clk rising edge              RTL
+en rising to the first chop toggle           9th clk rising edge, then every 8 cycles   RTL, counter_tb
+en rising to the first valid, chopped mode   19th clk rising edge                       RTL, counter_tb
 rst_n                                        asynchronous to both clock domains,        RTL
                                              released while en is low
 highest fout at the counter                  110 MHz (880 counts), timed at 150 MHz     counter_tb,
@@ -165,7 +199,10 @@ highest fout at the counter                  110 MHz (880 counts), timed at 150 
 counter driven by the real-number model) checks every window's code against the model's
 frequency, the valid pulse width and spacing, a window over the count's wrap at 1024, 110 MHz,
 en rising 1.5 windows after reset, en falling mid-window, reset during a run, and every output
-bit for unknown values in reset.
+bit for unknown values in reset. In the chopped mode it checks chop's level at every clk edge
+and its toggle at the edge that takes each window's closing sample, every code exactly against
+the rounded mean of its two windows' counts (an odd sum and both clamps among them), the first
+valid after two windows, en falling mid-window and reset during a run.
 
 The counter's flow (counter_flow, the kit's stock OpenROAD flow on sky130hd) routes with no
 violation and closes with positive setup and hold slack at the slow (ss, 100 °C, 1.60 V) and
@@ -185,6 +222,9 @@ supply, with 0.35 V at vin. ``make trim`` runs it (aurvo/trim.py).
    closest to 32 MHz.
 4. When that code misses 32 MHz by more than 2%, the part is out of trim range and is
    rejected, with its code, frequency and error reported.
+
+In the chopped mode chop_en is set first, and step 2 measures fout with chop held low and then
+high and uses the mean of the two frequencies. ``make trim CHOP_EN=1`` runs the trim in that mode.
 
 Each DAC step changes the tail by 1/28 of the unit ratio M0, which is 3.6% of the frequency at
 code 0 and 1.7% at code 31, so the closest code lies within about 1.8% of 32 MHz at the fast

@@ -7,8 +7,7 @@ and the run that shows it closed. A second reading of the plan added R11. The ch
 the swing loop was reviewed in the same way and added R12 to R19, of which R18 and R19 come from
 reading the first netlist's transfer waveforms. The change that added power-down and the current
 cuts was reviewed in the same way and added R20 to R25, of which R25 also comes from runs of the
-netlist of the time. R20 and R24 concern the chopped input, which is not built yet, and are not
-in this table. The last column gives the result of the latest
+netlist of the time. R20 and R24 concern the chopped input. The last column gives the result of the latest
 ``signoff run signoff/aurvo.toml`` of the README's clean-clone CI run, with the ring and the DAC
 extracted from their drawn layouts and the other blocks as schematics, at the typical corner
 unless a corner is named.
@@ -175,6 +174,18 @@ unless a corner is named.
      - gain at every corner, the design notes
      - Gain 79.2 to 80.7 MHz/V at its least. Before the current cuts, the ring ran 7% faster without the swing-enhancing PMOS and
        10% faster without the self-excited devices, at 3 uA at tt.
+   * - R20
+     - A chopper that swaps the follower gates and the OTA's first stage as a whole (input gates,
+       diode side and output drain) makes three inversions, so in one chop state the loop has
+       positive feedback and runs to a rail, and the chopped code reads 255 or about 29. A DC
+       bench can converge on the unstable balance point and look healthy.
+     - blocker
+     - The chopper swaps the follower gates and the mirror's roles only, and the pair's gates
+       stay on their own followers. The OTA's systematic offset does not chop and is held under
+       0.2 mV by the OTA itself.
+     - stability in both chop states at 0.1 and 0.6 V at every corner, chop_settle at every
+       corner and over ten samples, chop_offset over ten samples, conversion_span_chopped
+     - R20_RESULT
    * - R21
      - A replica at a quarter of a tail that scales its DAC group, load and pair but not its
        tail offset or keep-alive leaves it too little current at ss_cold, 0.1 V, and vc goes to
@@ -211,6 +222,16 @@ unless a corner is named.
      - 44.1 to 59.1% over ten samples at ff_hot with a 4 uA tail, which the faster ring
        needed. The cut to 5 uA was not taken. 46.5 uA at tt and 50.9 uA at ff_hot, so both
        budget rows stay open in signoff/pending with three attempts in the design notes.
+   * - R24
+     - One trim code serves both modes. A part with 6 mV of unchopped offset moves mid-scale by
+       about 1.7% (4.4 codes) between the modes, so with the DAC's closest-code error it reads
+       119 or 137 at 0.35 V.
+     - major
+     - chop_en is a strap set before the production trim, the trim runs in that mode on the mean
+       frequency of both chop states, and chop_en never changes afterwards.
+     - midscale_after_trim_chopped at every corner, conversion_midscale_chopped,
+       conversion_span_chopped
+     - R24_RESULT
    * - R25
      - With iref absent and pd low the OTA's tail and sink are off, the pass device turns fully
        on and ictl runs to its limit: 87 uA at tt and 119 uA at ff_hot. With vin at vdda the

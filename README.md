@@ -6,7 +6,9 @@ PMOS follower and a regulated transconductor turn the input into a control curre
 DAC scales that current into the tails of a three-stage differential ring, and a counter counts
 the ring's rising edges over 8 us windows of the 1 MHz system clock. The code is the count minus
 128, clamped to 0..255, so 32 MHz at 0.35 V reads 128. A power-down pin, pd, stops every
-current of the macro between receive slots.
+current of the macro between receive slots. In the chopped mode, a strap set before the
+production trim, the counter toggles the input stage's chopper at each window and each code is
+the mean of the last two windows, so the input stage's offset cancels.
 
 The ring holds its own swing. A replica of one cell's low side carries a fourth DAC tail, and an
 amplifier sets the load control line vc so that the replica's whole tail drops 0.2 V, which is
@@ -25,11 +27,13 @@ counter in Icarus. doc/datasheet.rst is the reference manual of the macro.
 ```
           vdda                                                                         vddd
  vin --> aurvo_input --ictl--> aurvo_dac --tail_a,b,c,r--> aurvo_ring --outp,outn--> aurvo_d2c --fout--> aurvo_counter --> code[7:0], valid
-         followers, OTA,       diode, base and            three swing-enhanced                           ^    ^     ^
-         pass device, R        binary legs, trim[4:0]     cells, replica and swing loop                  clk  rst_n en
+         followers, OTA,       diode, base and            three swing-enhanced                           ^    ^     ^   ^
+         pass device, R,       binary legs, trim[4:0]     cells, replica and swing loop                  clk  rst_n en  chop_en
+         chopper
  iref -> aurvo_bias --vbp, vbn--> input stage, keep-alive tails, tail offsets, swing reference, converter
  en ---> ring preset, converter, counter windows
  pd ---> bias clamps, input stage, replica (power-down)
+ chop <- aurvo_counter, to the input stage's chopper (chopped mode)
 ```
 
 | block | drawn | layout |
@@ -99,7 +103,8 @@ Narrow pass device), and it stands in signoff/pending as a listed miss.
 Two commands do everything from a fresh clone. The first draws the ring and the DAC, trims,
 converts 0.35, 0.6, 0.1 and 1.0 V at the typical corner and prints the codes. From a fresh
 clone on a quiet 8-core machine it took 126 s of wall time and 5.8 CPU-minutes, because the four
-conversion windows run side by side. The second runs the tests.
+conversion windows run side by side. `make convert CHOP_EN=1` trims and converts in the chopped
+mode instead, 0.35, 0.6 and 0.1 V, each code the mean of two windows. The second runs the tests.
 
 ```
 make convert
@@ -118,7 +123,7 @@ to it.
 | command | does |
 |---|---|
 | `make sim BENCH=transfer CORNER=ss_cold` | one bench at one corner |
-| `make trim CORNER=ff_hot` | the production trim |
+| `make trim CORNER=ff_hot` | the production trim (`CHOP_EN=1` for the chopped mode) |
 | `make layout` | the GDS of the ring and the DAC in build/layout |
 | `make layout-png` | the layout pictures in doc/ |
 | `make test` | measurement, model fitting, trim and counter bench tests |
@@ -148,7 +153,9 @@ The trim is a binary search on trim[4:0] at 27 C, with 0.35 V at the input and t
 process of the part (aurvo/trim.py). Each step is one short transient of the whole macro that
 measures fout. After the search the codes on both sides of its last step are measured too, and
 the code closest to 32 MHz is kept. When that code misses 32 MHz by more than 2% the trim
-reports it as out of range, with the code, its frequency and the error. Every bench that needs
+reports it as out of range, with the code, its frequency and the error. In the chopped mode
+each code is measured with chop held low and then high, and the mean of the two frequencies is
+trimmed, because the chopped codes are means of one window in each state. Every bench that needs
 a trimmed part runs this same search first, on the same netlist with only parameter values
 changed, so a mismatch sample is trimmed on its own devices.
 
