@@ -157,7 +157,7 @@ and with pd high. iref flows in every case, and the DAC draws nothing from vdda.
 
 The supply current excludes iref. With en low the tails keep flowing into the preset, so the
 macro draws most of its running current while iref flows. At ff_hot the running current is
-50.9 uA, over the 44 uA that the architecture budgets there, and at tt 46.5 uA against its
+50.8 uA, over the 44 uA that the architecture budgets there, and at tt 46.2 uA against its
 38 uA budget (both open in signoff/pending). With pd high the macro draws leakage, most of it
 in the converter's output mirror at ff_hot. The code at 0.35 V falls as iref rises, because
 the ring's swing is a copy of iref across a poly resistor, and rises with vdda by 2.6 to 4.2
@@ -165,7 +165,8 @@ codes for each 0.1 V. The INL is the model's, over a slow ramp through the count
 model agrees with the whole macro in transistors within the figure given.
 
 The model's record (doc/model_record.rst, ``make model-record``) repeats the model bench at
--40, 27 and 85 °C at each process and supply corner, trimmed at 27 °C. Over those nine points
+-40, 27 and 85 °C at each process and supply corner, trimmed at 27 °C. It was made on the
+netlist before the input stage's chopper and has not been run again since. Over those nine points
 the code at 0.35 V lies between 121.6 and 134.0, the INL between 1.07% and 1.99% of full
 scale, and the model agrees with the transistors within 2.06%.
 

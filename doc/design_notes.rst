@@ -853,8 +853,9 @@ Input stage at 9 uA
    The model bench at tt then gave 1.01% INL (1.15% before) and 0.90% model agreement. The
    mirror's W/L of 2, which the current limit needs for headroom at ss_cold, leaves ictl 0.95%
    higher than the 16 uA stage at 0.1 V and 0.13% at 0.6 V. With the final current limit and
-   the lighter ring, the clean-clone CI run gives an INL of 1.28% at tt and 1.99% at ss_cold
-   (1.13% and 1.78% before the cuts), so linearity at ss_cold is met by 0.015% FS.
+   the lighter ring, the clean-clone CI run of that netlist gave an INL of 1.28% at tt and 1.99%
+   at ss_cold (1.13% and 1.78% before the cuts), so linearity at ss_cold was met by 0.015% FS.
+   With the chopper's OTA the sign-off reads 1.32% at tt and 1.96% at ss_cold.
 
 DAC line after pd
    The DAC line carries 254 unit gates on ictl (18 diode units and 59 for each of the four
@@ -995,3 +996,70 @@ corners, samples and conditions (under load from the other runs):
 
 The stability and swing-stability decks took 39 s in all. ``make convert`` from a fresh clone
 took 126 s of wall time on a quiet 8-core machine.
+
+Chopped rows and a slower machine
+   The model bench's input sweep now leaves the ring and the converter off the DAC's tails,
+   because ictl does not depend on them, and uses KLU. Every sweep point still falls back to
+   gmin stepping under the sign-off's settings, but each fallback is cheaper: the whole sweep
+   took 36 s at tt against two halves of about 210 s, with ictl unchanged within 1e-9 relative,
+   and the model bench 414 CPU-seconds against 894 (scratch runs at tt). The final figures moved
+   by up to 0.05% FS, because the ring curve takes its control currents from the span's end
+   points, which moved in the eleventh digit, and its transient turns that into up to 0.1% of
+   frequency.
+
+   The first clean-clone CI run of the chopped netlist took 4095 s and 421 CPU-minutes and
+   failed, because every transfer run passed its 15-minute time-out under the load of the
+   sign-off. The transfer and model benches now have 30 minutes and the conversion 45, and the
+   chopped and slow-hot rows come first among the project's own rows, so that their long runs
+   start early. The second run passed in 4168 s with 476 CPU-minutes, over both the 30 minutes
+   and the 200 CPU-minutes allowed. The machine of these runs is slower than the one of the
+   earlier runs: the production trim of the netlist before the chopper took 59 s at tt alone
+   here (against 24 to 51 s a trim under load in the table above), one microsecond of the whole
+   macro took about 15 s alone and 26 to 29 s beside the sign-off, and so a run with all eight
+   cores busy costs about 1.8 times the CPU time of the same run alone. Shorter trim transients
+   were tried and not kept: measuring the trimmed frequency from 0.25 to 0.45 us in place of 0.3
+   to 0.6 us moved it by up to 0.52% at ss_cold (scratch transients at the three corners).
+
+   Seconds from each run folder's first file to its last in the second run, summed over corners,
+   samples and conditions (under load from the other runs):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - Seconds
+      * - convert (four unchopped, three chopped)
+        - 7
+        - 6582
+      * - trim
+        - 39
+        - 4181
+      * - transfer
+        - 4
+        - 4103
+      * - model (three unchopped, one chopped)
+        - 4
+        - 3151
+      * - startup
+        - 13
+        - 2307
+      * - idd
+        - 3
+        - 1506
+      * - duty
+        - 13
+        - 881
+      * - chop_settle
+        - 13
+        - 704
+      * - swing_start
+        - 3
+        - 671
+      * - counter_flow
+        - 1
+        - 290
+      * - faults (output_mirror_short, pass_device_narrow, ring_no_preset)
+        - 9
+        - 2426
+

@@ -31,7 +31,7 @@ unless a corner is named.
      - Regulated V-to-I. Matched lvt followers on vin and on the top of R, and an OTA that
        drives an NMOS pass device into R, so the top of R follows vin to within mismatch.
      - transfer and convert at ss_cold and ff_hot, stability
-     - Span 255 at every corner and at ss, 1.62 V, 85 °C. Gain 77.4 MHz/V at least (ss, 1.62 V, 85 °C). Phase margin 70.2° at least (ff_hot, 0.6 V).
+     - Span 255 at every corner and at ss, 1.62 V, 85 °C. Gain 77.2 MHz/V at least (ss_cold). Phase margin 71.1° at least (ff_hot, 0.6 V).
    * - R2
      - The transconductor's 1/gm was left out of the transfer. At ff_hot, 0.1 V, the trimmed
        local gain is 68.6 MHz/V.
@@ -86,7 +86,7 @@ unless a corner is named.
      - minor
      - Local gain within ±8% over the unclamped range, counter timed for 110 MHz.
      - linearity (model), transfer, counter_tb case ring_110mhz, counter_flow
-     - Least local gain 79.5 (tt), 79.2 (ss_cold) and 80.7 MHz/V (ff_hot) over the span. INL of the model 1.28% FS (tt), 1.99% (ss_cold, 0.015% FS from the limit), 1.09% (ff_hot). The counter counts 880 edges at 110 MHz and closes timing at 150 MHz.
+     - Least local gain 80.2 (tt), 77.2 (ss_cold) and 81.1 MHz/V (ff_hot) over the span. INL of the model 1.32% FS (tt), 1.96% (ss_cold, 0.04% FS from the limit), 1.14% (ff_hot). The counter counts 880 edges at 110 MHz and closes timing at 150 MHz.
    * - R10
      - A follower body tied to vdda bends the slope by only 3.5%, too little to move the
        model's INL.
@@ -124,7 +124,7 @@ unless a corner is named.
      - major
      - Closed by R12. With resistive loads 0.65 pF on vc serves.
      - stability_swing at 0.1 and 0.6 V at every corner
-     - 66.6° at least (tt, 0.1 V), 82.1° at most.
+     - 66.8° at least (tt, 0.1 V), 82.1° at most.
    * - R14
      - vsw = iref R with a fixed iref puts the poly sheet into the frequency twice, and the
        untrimmed spread (2.09 to 2.29) exceeds the DAC's ratio.
@@ -140,21 +140,21 @@ unless a corner is named.
        which sat about 80 mV above its running level while the tail was switched off it. The
        tail is no longer switched, and the preset works through that node (design notes).
      - startup at every corner, startup_mismatch
-     - 131 to 137 ns at the three corners, 109 to 165 ns over ten samples at tt.
+     - 132 to 138 ns at the three corners, 117 to 145 ns over ten samples at tt.
    * - R16
      - The replica as first planned left out the keep-alive tail and the swing-enhancing PMOS,
        so the ring's swing would grow by 14% at ff_hot, 0.1 V, against 2% at 0.6 V.
      - major
      - The replica copies the whole low side of a cell, now including the tail offset.
      - swing and gain at every corner, kappa in the design notes
-     - Swing 5.0 to 11.1%. kappa was 1.5 to 3.5% over 3 to 8 uA with the offsets included (0.7/1 loads, design notes), not measured again since the current cuts.
+     - Swing 4.7 to 10.7%. kappa was 1.5 to 3.5% over 3 to 8 uA with the offsets included (0.7/1 loads, design notes), not measured again since the current cuts.
    * - R17
      - The loop's replica, amplifier and reference take the macro over the 40 uA stretch.
      - minor
      - The stretch is sought in the input stage and the converter. The current with en low is a
        datasheet figure.
      - supply_current and its stretch row
-     - 46.5 uA at tt, under 60 uA. The stretch of 40 uA is missed (R23).
+     - 46.2 uA at tt, under 60 uA. The stretch of 40 uA is missed (R23).
    * - R18
      - The first converter's low pulse shrank to 3.2 ns at 45 to 55 MHz, so an input above the
        span could stop fout and read low.
@@ -185,7 +185,11 @@ unless a corner is named.
        0.2 mV by the OTA itself.
      - stability in both chop states at 0.1 and 0.6 V at every corner, chop_settle at every
        corner and over ten samples, chop_offset over ten samples, conversion_span_chopped
-     - R20_RESULT
+     - Phase margin 79.9° at tt and 71.1° at least (ff_hot, 0.6 V), alike in both chop states
+       without mismatch. Chopped offset -0.036 to +0.079 mV over ten samples at tt (chop low
+       alone -5.6 to +6.2 mV), settling 104 to 319 ns over the same samples, chopped span 255 at
+       every corner. A transient from a pass gate far off balance returned to the balance point
+       in both states (scratch runs, two samples).
    * - R21
      - A replica at a quarter of a tail that scales its DAC group, load and pair but not its
        tail offset or keep-alive leaves it too little current at ss_cold, 0.1 V, and vc goes to
@@ -220,7 +224,7 @@ unless a corner is named.
      - converter_duty_mismatch, supply_current_budget and _fast, the block table in the
        datasheet
      - 44.1 to 59.1% over ten samples at ff_hot with a 4 uA tail, which the faster ring
-       needed. The cut to 5 uA was not taken. 46.5 uA at tt and 50.9 uA at ff_hot, so both
+       needed. The cut to 5 uA was not taken. 46.2 uA at tt and 50.8 uA at ff_hot, so both
        budget rows stay open in signoff/pending with three attempts in the design notes.
    * - R24
      - One trim code serves both modes. A part with 6 mV of unchopped offset moves mid-scale by
@@ -231,7 +235,8 @@ unless a corner is named.
        frequency of both chop states, and chop_en never changes afterwards.
      - midscale_after_trim_chopped at every corner, conversion_midscale_chopped,
        conversion_span_chopped
-     - R24_RESULT
+     - Trimmed in the chopped mode to 31.87 MHz at tt (32.16 MHz ss_cold, 32.19 MHz ff_hot), and
+       code 127 at 0.35 V at tt.
    * - R25
      - With iref absent and pd low the OTA's tail and sink are off, the pass device turns fully
        on and ictl runs to its limit: 87 uA at tt and 119 uA at ff_hot. With vin at vdda the
@@ -243,5 +248,5 @@ unless a corner is named.
        corner (idd bench)
      - With iref open the macro draws 0.01 uA at tt and 0.19 uA at ff_hot, because the
        current limit's own bias line rises to vdda and cuts the path of R (the pass gate itself
-       still floats high). With vin at vdda the current is 1.06 to 1.11 times that at 0.6 V and
-       the code is 255. With pd high 3.8 nA at tt, 0.30 uA at ff_hot.
+       still floats high). With vin at vdda the current is 1.06 to 1.12 times that at 0.6 V and
+       the code is 255. With pd high 3.7 nA at tt, 0.26 uA at ff_hot.
