@@ -160,7 +160,7 @@ macro draws most of its running current while iref flows. At ff_hot the running 
 50.8 uA, over the 44 uA that the architecture budgets there, and at tt 46.2 uA against its
 38 uA budget (both open in signoff/pending). With pd high the macro draws leakage, most of it
 in the converter's output mirror at ff_hot. The code at 0.35 V falls as iref rises, because
-the ring's swing is a copy of iref across a poly resistor, and rises with vdda by 2.6 to 4.2
+the ring's swing is a copy of iref across a poly resistor, and rises with vdda by 2.5 to 3.7
 codes for each 0.1 V. The INL is the model's, over a slow ramp through the counter RTL, and the
 model agrees with the whole macro in transistors within the figure given.
 

@@ -104,7 +104,7 @@ unless a corner is named.
      - Trim unit of 1/28 of the base leg (ratio 2.11), centred on the measured spread. Own rows
        trim ten mismatch samples at ff, 1.62 V and at ss, 1.98 V.
      - midscale_after_trim_mismatch_fast_low_supply and _slow_high_supply
-     - Met: 31.52 to 32.44 MHz at ff, 1.62 V (codes 7 to 13) and 31.78 to 32.25 MHz at ss, 1.98 V (codes 13 to 20).
+     - Met: 31.90 to 32.37 MHz at ff, 1.62 V (codes 6 to 12) and 31.69 to 32.37 MHz at ss, 1.98 V (codes 12 to 19).
    * - R12
      - A load that the swing loop drives into saturation cannot hold a fixed drop from 0.9 to
        9 uA. Its incremental resistance is about 15 times vsw/I, so 5 mV of mismatch between the
@@ -132,7 +132,7 @@ unless a corner is named.
      - iref is the bandgap voltage across a res_high_po in every bench, so vsw = k iref R_sw is
        sheet-free. The DAC was recentred on the measured spread (18 diode units).
      - midscale_after_trim at nine points, the mismatch rows
-     - Codes 8 to 19 at the nine points and 7 to 20 over the mismatch samples, all within 2%.
+     - Codes 8 to 19 at the nine points and 6 to 19 over the mismatch samples, all within 2%.
    * - R15
      - Nothing in the loop change explains the first netlist's 546 ns start-up at ss_cold.
      - major

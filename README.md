@@ -115,9 +115,10 @@ Narrow pass device), and it stands in signoff/pending as a listed miss.
 ## Set-up
 
 Two commands do everything from a fresh clone. The first draws the ring and the DAC, trims,
-converts 0.35, 0.6, 0.1 and 1.0 V at the typical corner and prints the codes. From a fresh
-clone on a quiet 8-core machine it took 126 s of wall time and 5.8 CPU-minutes, because the four
-conversion windows run side by side. `make convert CHOP_EN=1` trims and converts in the chopped
+converts 0.35, 0.6, 0.1 and 1.0 V at the typical corner and prints the codes. With the netlist
+before the chopper, from a fresh clone on the quiet 8-core machine of the earlier runs, it took
+126 s of wall time and 5.8 CPU-minutes, because the four conversion windows run side by side.
+It was not timed again on this netlist. `make convert CHOP_EN=1` trims and converts in the chopped
 mode instead, 0.35, 0.6 and 0.1 V, each code the mean of two windows. The second runs the tests.
 
 ```
