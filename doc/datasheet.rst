@@ -130,9 +130,10 @@ characteristics, and the settling error of one window is returned by the next, b
 toggles alternate in direction. The input stage's noise in the table is an estimate from a
 .noise analysis of the input stage with its loop closed, referred to vin and integrated from
 10 Hz to 62.5 kHz, because ngspice has no periodic noise analysis. The 1/f part is the sum of the
-flicker generators that ngspice reports, and the white part the rest. In the chopped mode the
-1/f part of the followers and the OTA is removed, but the output mirror, which sits after the
-chopper, keeps its own.
+flicker generators that ngspice reports, and the white part the rest. The estimate is taken
+with chop held low. In the chopped mode the 1/f part of the followers and the OTA cancels in
+the mean of two windows, but not that of the output mirror, which sits after the chopper. No
+estimate of the chopped mode was run.
 
 Electrical characteristics
 --------------------------

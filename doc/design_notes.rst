@@ -412,7 +412,7 @@ False slow settling
    the settling deck uses gear. Without mismatch both chop states give the same ictl, so the
    settling row at the three corners only sees the toggle's glitch (0.5 ns). A settling row over
    ten mismatch samples at tt shows the loop re-settling by the offset that chopping cancels
-   (230 to 320 ns over three samples).
+   (104 to 319 ns in the sign-off).
 
 Unchopped offset
    The architecture puts the loop's offset at about 2 mV at one sigma. Ten samples of the
