@@ -116,7 +116,8 @@ last two windows' counts, rounded half up:
 
    code = clamp(((n\ :sub:`k` + n\ :sub:`k-1` + 1) >> 1) - 128, 0, 255)
 
-The offset and the input stage's 1/f noise cancel in the mean, and codes still come every 8 us.
+The offset and the 1/f noise of the followers and the OTA cancel in the mean, and codes still
+come every 8 us.
 The first valid after en comes at the end of the second window. The OTA's systematic offset does
 not change sign with chop and is held under 0.2 mV by the OTA itself.
 
