@@ -167,10 +167,9 @@ codes for each 0.1 V. The INL is the model's, over a slow ramp through the count
 model agrees with the whole macro in transistors within the figure given.
 
 The model's record (doc/model_record.rst, ``make model-record``) repeats the model bench at
--40, 27 and 85 °C at each process and supply corner, trimmed at 27 °C. It was made on the
-netlist before the input stage's chopper and has not been run again since. Over those nine points
-the code at 0.35 V lies between 121.6 and 134.0, the INL between 1.07% and 1.99% of full
-scale, and the model agrees with the transistors within 2.06%.
+-40, 27 and 85 °C at each process and supply corner, trimmed at 27 °C, with chop_en low. Over
+those nine points the code at 0.35 V lies between 121.4 and 133.7, the INL between 1.14% and
+1.96% of full scale, and the model agrees with the transistors within 2.18%.
 
 Timing
 ------

@@ -90,8 +90,9 @@ attempts made on them.
 Linearity at ss_cold is met by 0.04% FS. The input stage's wider output mirror, which the
 current limit above the span needs for headroom, raised it from 1.78% (design notes, Input stage
 at 9 uA). The model's record over temperature (doc/model_record.rst, `make model-record`, outside
-CI) was made on the netlist before the chopper and was not run again on this one. It met
-linearity, model agreement and the drift band at -40, 27 and 85 °C at each corner.
+CI, run on this netlist with chop_en low) meets linearity (1.96% FS at most), model agreement
+(2.18% at most) and the drift band (codes 121.4 to 133.7 at 0.35 V) at -40, 27 and 85 °C at
+each corner.
 
 Without mismatch both chop states give the same transfer, so the chopped rows at the corners show
 that the mode converts, trims and settles, and the offset's cancellation is shown by the chopped
