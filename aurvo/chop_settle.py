@@ -22,24 +22,7 @@ TOGGLES = 4
 
 def read_table(path):
     """Time, ictl and chop columns."""
-    path = Path(path)
-    if not path.is_file():
-        raise measure.MeasureError(f"{path}: missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 3:
-            raise measure.MeasureError(f"{path}:{number}: expected time, ictl, chop")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as exc:
-            raise measure.MeasureError(f"{path}:{number}: {exc}") from exc
-    if len(rows) < 2:
-        raise measure.MeasureError(f"{path}: no data")
-    data = np.array(rows)
-    return data[:, 0], data[:, 1], data[:, 2]
+    return measure.read_columns(path, ("time", "ictl", "chop"))
 
 
 def settle_time(time, value, start, stop, tolerance=TOLERANCE, window=SETTLED_WINDOW):

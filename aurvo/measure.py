@@ -1,6 +1,7 @@
 """Figures taken from simulated waveforms."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -21,6 +22,27 @@ def _arrays(time, value):
     if np.any(np.diff(time) < 0):
         raise MeasureError("time is not monotonic")
     return time, value
+
+
+def read_columns(path, names):
+    """A whitespace table that ngspice's wrdata writes, one array for each of names."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: expected {', '.join(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as exc:
+            raise MeasureError(f"{path}:{number}: {exc}") from exc
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: no data")
+    return tuple(np.array(rows).T)
 
 
 def crossings(time, value, level, edge="rise"):

@@ -8,27 +8,12 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from aurvo import measure
 
 
 def read_loop_gain(path):
-    rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 3:
-            raise measure.MeasureError(f"{path}:{number}: expected frequency, real, imaginary")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as exc:
-            raise measure.MeasureError(f"{path}:{number}: {exc}") from exc
-    if len(rows) < 2:
-        raise measure.MeasureError(f"{path}: no loop gain data")
-    data = np.array(rows)
-    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+    frequency, real, imaginary = measure.read_columns(path, ("frequency", "real", "imaginary"))
+    return frequency, real + 1j * imaginary
 
 
 def margins(paths):
@@ -36,10 +21,7 @@ def margins(paths):
     if not paths:
         raise measure.MeasureError("no loop gain file given")
     result = {}
-    for path in paths:
-        path = Path(path)
-        if not path.is_file():
-            raise measure.MeasureError(f"{path}: missing")
+    for path in map(Path, paths):
         result[path.stem] = measure.phase_margin(*read_loop_gain(path))
     return result
 

@@ -414,6 +414,16 @@ False slow settling
    ten mismatch samples at tt shows the loop re-settling by the offset that chopping cancels
    (104 to 319 ns in the sign-off).
 
+Settling deck shortened too far
+   The settling deck was first shortened from 24 to 13 us with the input step at 5 us, inside the
+   second chop state that the script measures, and every run read about 1.66 us of settling
+   that belonged to the step. The step now comes after that state ends (6.5 us), with 2.5 us of
+   settling before the next toggle, and the deck runs 14.5 us.
+
+Floating strap in the model testbench
+   The first model run after the counter gained chop_en read unknown codes, because the model
+   testbench left the new input floating. The testbench now drives chop_en from its parameter.
+
 Unchopped offset
    The architecture puts the loop's offset at about 2 mV at one sigma. Ten samples of the
    chop_offset bench at tt read 3.8 mV at one sigma with chop low (4.4 mV before the chopper),

@@ -203,7 +203,7 @@ def test_loop_gain_file_garbled(tmp_path, text):
 
 def test_loop_gain_file_missing(tmp_path):
     from aurvo import stability
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(measure.MeasureError):
         stability.read_loop_gain(tmp_path / "loopgain.txt")
 
 
@@ -215,3 +215,14 @@ def test_steps_hold_and_step():
     assert points[0] == (0, 0.1)
     assert points[1:3] == [(1e-6, 0.1), (1e-6 + 0.5e-9, 0.35)]
     assert points[3:] == [(3e-6, 0.35), (3e-6 + 0.5e-9, 0.6)]
+
+
+def test_read_columns_gives_each_column(tmp_path):
+    table = tmp_path / "table.txt"
+    table.write_text("1 2 3\n\n4 5 6\n")
+    first, second, third = measure.read_columns(table, ("a", "b", "c"))
+    assert list(first) == [1, 4] and list(third) == [3, 6]
+    for text in ("1 2\n3 4\n", "1 2 x\n4 5 6\n", "1 2 3\n"):
+        table.write_text(text)
+        with pytest.raises(MeasureError):
+            measure.read_columns(table, ("a", "b", "c"))
