@@ -25,11 +25,13 @@ def trim_result(setting):
         return exc.code, exc.frequency
 
 
-# idd sequence: pd high at each input, then pd falls with en low at 0.1 V and en rises 8 us
-# later (the datasheet's wake-up order), then en low and en high at each input in turn
+# idd sequence: pd high with en low and then en high at each input, then pd falls with en low
+# at 0.1 V and en rises 8 us later (the datasheet's wake-up order), then en low and en high at
+# each input in turn
 IDD_INPUTS = ("0.1", "0.35", "0.6", "vdda")
+PD_STATES = (("pd", "pd_current_en_low_ua"), ("pd_en_high", "pd_current_en_high_ua"))
 PD_HOLD = 1e-6
-PD_FALL = 4.5e-6
+PD_FALL = (2 * len(IDD_INPUTS) + 0.5) * PD_HOLD
 WAKE_DELAY = 8e-6
 WAKE_RUN = 2e-6
 STEP_SETTLE = 1.5e-6
@@ -53,11 +55,14 @@ def idd_schedule(vdd):
         points.extend([(time, points[-1][1]), (time + 0.5e-9, volts[name])])
 
     for index, name in enumerate(IDD_INPUTS):
-        start = index * PD_HOLD
+        start = 2 * index * PD_HOLD
         if index:
             step_to(start, name)
         windows.append(("pd", name, start + PD_HOLD / 2, start + PD_HOLD))
-    step_to(len(IDD_INPUTS) * PD_HOLD, "0.1")
+        en_edges.append(start + PD_HOLD)
+        windows.append(("pd_en_high", name, start + 1.5 * PD_HOLD, start + 2 * PD_HOLD))
+        en_edges.append(start + 2 * PD_HOLD)
+    step_to(2 * len(IDD_INPUTS) * PD_HOLD, "0.1")
 
     wake = PD_FALL + WAKE_DELAY
     windows.append(("en_low", "0.1", wake - 1e-6, wake))
@@ -83,8 +88,20 @@ def whole_periods(time, fbuf, level, start, stop):
     return edges[0], edges[-1], (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def pd_figures(totals):
+    """The pd-high current of each en state, largest over the inputs, and the larger of the two."""
+    figures = {}
+    for state, figure in PD_STATES:
+        missing = [name for name in IDD_INPUTS if (state, name) not in totals]
+        if missing:
+            raise measure.MeasureError(f"no {state} current at {', '.join(missing)}")
+        figures[figure] = max(totals[(state, name)] for name in IDD_INPUTS)
+    figures["pd_current_ua"] = max(figures.values())
+    return figures
+
+
 def idd(setting):
-    """Each block's current on a supply of its own, pd high, en low and running."""
+    """Each block's current on a supply of its own, pd high in both en states, en low and running."""
     code = trimmed(setting)
     points, en_edges, windows, wake, stop = idd_schedule(setting.vdd)
     blocks = circuit.split_top(setting.folder)[1]
@@ -125,7 +142,7 @@ def idd(setting):
     results.update({
         "ivdda_ua": totals[("en_high", "0.35")],
         "ivdda_en_low_ua": totals[("en_low", "0.35")],
-        "pd_current_ua": max(totals[("pd", name)] for name in IDD_INPUTS),
+        **pd_figures(totals),
         "wake_ns": wake_s * 1e9,
         "iref_absent_ua": absent,
         "iref_absent_ratio": absent / totals[("en_high", "0.35")],

@@ -6,7 +6,7 @@ AURVO converter, duty cycle of fout driven by the ring over its frequency range
 
 xbias vdda vssa pd iref vbp aurvo_bias
 xring vdda vssa pd en vbp iref tail_a tail_b tail_c tail_r outp outn aurvo_ring
-xd2c vdda vssa en iref outp outn fout aurvo_d2c
+xd2c vdda vssa pd en iref outp outn fout aurvo_d2c
 
 * supplies and reference
 vdda vdda 0 {vdd}

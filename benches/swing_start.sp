@@ -5,7 +5,7 @@ xbias_g vdda vssa pd iref_g vbp_g aurvo_bias
 xinput_g vdda vssa pd vssa vin_g vbp_g iref_g ictl_g aurvo_input
 xdac_g vssa ictl_g vdda vssa vssa vssa vssa tail_a_g tail_b_g tail_c_g tail_r_g aurvo_dac
 xring_g vdda vssa pd en vbp_g iref_g tail_a_g tail_b_g tail_c_g tail_r_g outp_g outn_g aurvo_ring
-xd2c_g vdda vssa en iref_g outp_g outn_g fout_g aurvo_d2c
+xd2c_g vdda vssa pd en iref_g outp_g outn_g fout_g aurvo_d2c
 xrbandgap_g bandgap bandgap_g 0 sky130_fd_pr__res_high_po_0p35 l=602
 vbandgap_g bandgap_g 0 0
 firef_g 0 iref_g vbandgap_g 1
@@ -17,7 +17,7 @@ xbias_s vdda vssa pd iref_s vbp_s aurvo_bias
 xinput_s vdda vssa pd vssa vin_s vbp_s iref_s ictl_s aurvo_input
 xdac_s vssa ictl_s vdda vssa vssa vssa vssa tail_a_s tail_b_s tail_c_s tail_r_s aurvo_dac
 xring_s vdda vssa pd en vbp_s iref_s tail_a_s tail_b_s tail_c_s tail_r_s outp_s outn_s aurvo_ring
-xd2c_s vdda vssa en iref_s outp_s outn_s fout_s aurvo_d2c
+xd2c_s vdda vssa pd en iref_s outp_s outn_s fout_s aurvo_d2c
 xrbandgap_s bandgap bandgap_s 0 sky130_fd_pr__res_high_po_0p35 l=602
 vbandgap_s bandgap_s 0 0
 firef_s 0 iref_s vbandgap_s 1

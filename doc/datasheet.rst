@@ -25,7 +25,7 @@ Block diagram
            chopper
    iref -> aurvo_bias --vbp, vbn--> input stage, tail offsets, keep-alive tails, swing reference, converter
    en ---> ring preset, converter, counter windows
-   pd ---> bias clamps, input stage, replica (power-down)
+   pd ---> bias clamps, input stage, replica, converter (power-down)
    chop <-- aurvo_counter, to the input stage's chopper (chopped mode)
 
 A PMOS source follower lifts the input, and an OTA drives an NMOS pass device so that the top
@@ -86,8 +86,9 @@ Power-down
 
 With pd high every current of the macro stops, whether iref flows or not. The bias holds vbn at
 vssa and vbp at vdda, the input stage holds the pass device's gate and ictl at vssa and opens
-the path of R, the replica holds vc at vdda, and the converter holds fout low. iref, when it
-flows, then runs to vssa through the vbn clamp. The macro draws leakage only.
+the path of R, the replica holds vc at vdda, and the converter opens its tail and holds fout
+low whatever en does. iref, when it flows, then runs to vssa through the vbn clamp. The macro
+draws leakage only.
 
 en must be low while pd is high. The wake-up sequence is:
 

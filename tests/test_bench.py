@@ -1,6 +1,6 @@
 import pytest
 
-from aurvo import bench, circuit
+from aurvo import bench, circuit, measure
 
 
 def test_split_top_gives_each_block_a_supply(tmp_path):
@@ -26,19 +26,36 @@ def test_logic_wave_can_start_high():
 
 def test_idd_schedule_order():
     points, en_edges, windows, wake, stop = bench.idd_schedule(1.8)
-    # pd holds every input before it falls, and en rises 8 us after pd falls
-    assert [w[:2] for w in windows[:4]] == [("pd", name) for name in bench.IDD_INPUTS]
-    assert all(end <= bench.PD_FALL for _, _, _, end in windows[:4])
-    assert wake == bench.PD_FALL + 8e-6 == en_edges[0]
+    # pd holds every input in both en states before it falls, and en rises 8 us after pd falls
+    held = [(state, name) for name in bench.IDD_INPUTS for state in ("pd", "pd_en_high")]
+    assert [w[:2] for w in windows[:len(held)]] == held
+    assert all(end <= bench.PD_FALL for _, _, _, end in windows[:len(held)])
+    assert wake == bench.PD_FALL + 8e-6 == en_edges[len(held)]
     # en edges alternate rise and fall, and each en-high window lies inside a high stretch
     highs = list(zip(en_edges[0::2], en_edges[1::2] + [stop]))
     for state, name, start, end in windows:
         inside = any(rise < start and end <= fall for rise, fall in highs)
-        assert inside == (state == "en_high"), (state, name)
+        assert inside == (state in ("en_high", "pd_en_high")), (state, name)
+    # en is low when pd falls
+    assert not any(rise <= bench.PD_FALL <= fall for rise, fall in highs)
     # time increases through the input points
     times = [time for time, _ in points]
     assert times == sorted(times)
     assert points[-1][1] == 1.8
+
+
+def test_pd_current_is_the_larger_en_state():
+    totals = {("pd", name): 0.002 for name in bench.IDD_INPUTS}
+    totals.update({("pd_en_high", name): 0.001 for name in bench.IDD_INPUTS})
+    totals[("pd", "vdda")] = 0.004
+    totals[("pd_en_high", "0.1")] = 0.78
+    totals[("en_high", "0.35")] = 46.2
+    assert bench.pd_figures(totals) == {"pd_current_en_low_ua": 0.004,
+                                        "pd_current_en_high_ua": 0.78,
+                                        "pd_current_ua": 0.78}
+    del totals[("pd_en_high", "0.6")]
+    with pytest.raises(measure.MeasureError, match="pd_en_high current at 0.6"):
+        bench.pd_figures(totals)
 
 
 def test_chop_strap_reads_zero_or_one():

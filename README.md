@@ -32,7 +32,7 @@ counter in Icarus. doc/datasheet.rst is the reference manual of the macro.
          chopper
  iref -> aurvo_bias --vbp, vbn--> input stage, keep-alive tails, tail offsets, swing reference, converter
  en ---> ring preset, converter, counter windows
- pd ---> bias clamps, input stage, replica (power-down)
+ pd ---> bias clamps, input stage, replica, converter (power-down)
  chop <- aurvo_counter, to the input stage's chopper (chopped mode)
 ```
 
