@@ -3,7 +3,6 @@
 import csv
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -31,17 +30,27 @@ def _pass_current(name):
 def block_sweep(setting, code, sweep=None, name="blocks", chop=0):
     """ictl against vin into the dac at the trimmed code, with chop held at one state.
 
-    sweep is (start, stop, step) of vin, from 0 V to vdda by default.
+    sweep is (start, stop, step) of vin, from 0 V to vdda by default. Each input is held for
+    1 ms of a transient and read at the end of its hold, where every curve must have stopped
+    moving.
     """
     start, stop, step = sweep or (0, setting.vdd, SWEEP_STEP)
-    vectors = ["i(vmeter_ictl)", "v(xinput.top)"] + [_pass_current(name) for name in PASS_DEVICES]
+    inputs = start + step * np.arange(int((stop - start) / step + 1e-9) + 1)
+    hold, edge = 1e-3, 1e-6
+    ends = hold * np.arange(1, inputs.size + 1)
+    points = [(0, inputs[0])]
+    for end, value, following in zip(ends, inputs, inputs[1:]):
+        points += [(end, value), (end + edge, following)]
+    source = "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in points) + ")"
+    vectors = (["v(vin)", "i(vmeter_ictl)", "v(xinput.top)"]
+               + [_pass_current(device) for device in PASS_DEVICES])
     text = f"""aurvo block curves
 {circuit.header_at(setting, setting.temp)}
 .include {setting.netlist}
 
 vsupply vdda 0 {{vdd}}
 {circuit.REFERENCE_LINES}
-vinput vin 0 {MID}
+vinput vin 0 {source}
 vpd pd 0 0
 vchop chop 0 {setting.vdd if chop else 0:g}
 {circuit.trim_sources(code)}
@@ -51,16 +60,17 @@ xinput vdda 0 pd chop vin vbp iref ictl aurvo_input
 vmeter_ictl ictl ictl_dac 0
 xdac 0 ictl_dac trim4 trim3 trim2 trim1 trim0 tail_a tail_b tail_c tail_r aurvo_dac
 
-* the ring and d2c are left off the dac's tails, because ictl does not depend on them. every
-* sweep point falls back to gmin stepping, and with the ring held by en low each one took five
-* times as long. klu halves the time again and moves ictl by under 1e-5.
-.option klu
+* the ring and d2c are left off the dac's tails, because ictl does not depend on them.
+* the input is stepped in a transient, not swept in dc. in the sign-off's compatibility mode (hs)
+* ngspice solves each dc point from scratch, and most points then fell back to gmin stepping.
+* gear, because trapezoidal steps rang from point to point through the holds.
+.option klu method=gear
 
 .control
 set num_threads=1
 set filetype=binary
 save {' '.join(vectors)}
-dc vinput {start:g} {stop:g} {step:g}
+tran {hold / 4:g} {ends[-1]:.9g} 0 {hold / 4:g}
 write bench.raw {' '.join(vectors)}
 .endc
 .end
@@ -68,14 +78,29 @@ write bench.raw {' '.join(vectors)}
     folder = setting.folder / name
     ngspice.run(text, folder, "bench", timeout_s=600)
     waves = ngspice.read_raw(folder / "bench.raw")
-    vin = waves.get("v(v-sweep)", waves.get("v-sweep"))
-    if vin is None:
-        raise ngspice.SimulationError(f"{folder}: no sweep vector in the rawfile")
-    passing = sum(waves[f"i({_pass_current(name).lower()})"] for name in PASS_DEVICES)
-    return {"vin": vin,
-            "ictl": waves["i(vmeter_ictl)"],
-            "top": waves["v(xinput.top)"],
-            "pass": passing}
+    names = ["time"] + [f"i({vector.lower()})" if vector.startswith("@") else vector
+                        for vector in vectors]
+    missing = [vector for vector in names if vector not in waves]
+    if missing:
+        raise ngspice.SimulationError(f"{folder}: no {', '.join(missing)} in the rawfile")
+    time = waves["time"]
+    if np.abs(np.interp(ends, time, waves["v(vin)"]) - inputs).max() > 1e-9:
+        raise ngspice.SimulationError(f"{folder}: vin is not at its steps at the ends of the holds")
+
+    # each curve at the end of its holds and half a hold earlier
+    passing = sum(waves[f"i({_pass_current(device).lower()})"] for device in PASS_DEVICES)
+    curves = {"ictl": (waves["i(vmeter_ictl)"], 1e-13), "top": (waves["v(xinput.top)"], 1e-9),
+              "pass": (passing, 1e-13)}
+    results = {"vin": inputs}
+    for key, (curve, floor) in curves.items():
+        last = np.interp(ends, time, curve)
+        earlier = np.interp(ends - hold / 2, time, curve)
+        moving = np.abs(last - earlier) > 1e-4 * np.abs(last) + floor
+        if moving.any():
+            raise ngspice.SimulationError(f"{folder}: {key} still moves at the end of the hold "
+                                          f"at {inputs[moving]} V")
+        results[key] = last
+    return results
 
 
 def ring_curve(setting, code, controls):
@@ -108,7 +133,7 @@ xbias vdda 0 pd iref vbp aurvo_bias
 xdac 0 ictl trim4 trim3 trim2 trim1 trim0 tail_a tail_b tail_c tail_r aurvo_dac
 {meters}
 xring vdda 0 pd en vbp iref ring_a ring_b ring_c tail_r outp outn aurvo_ring
-xd2c vdda 0 en iref outp outn fout aurvo_d2c
+xd2c vdda 0 pd en iref outp outn fout aurvo_d2c
 xclock fout 0 0 vddd vddd fbuf sky130_fd_sc_hd__clkbuf_1
 cwire fout 0 {circuit.FOUT_WIRE_F:g}
 
@@ -228,19 +253,13 @@ def write_csv(path, header, rows):
 def model(setting):
     code = bench.trimmed(setting)
     states = (0, 1) if setting.chop_en else (0,)
-
-    # the whole chain in transistors needs only the trim, so it runs beside the block curves
-    with ThreadPoolExecutor(max_workers=len(states)) as pool:
-        chain_runs = {state: pool.submit(chain, setting, code, state) for state in states}
-        results = fitted_model(setting, code, chain_runs)
-    return results
+    return fitted_model(setting, code, {state: chain(setting, code, state) for state in states})
 
 
-def fitted_model(setting, code, chain_runs):
-    states = tuple(chain_runs)
+def fitted_model(setting, code, chains):
+    states = tuple(chains)
 
-    # the ring's curve spans the control currents at the ends of the span, so those two points
-    # come first and the ring runs beside the input stage's whole sweep
+    # the ring's curve spans the control currents at the ends of the span
     ends = []
     for state in states:
         name = f"span_ends_chop{state}" if setting.chop_en else "span_ends"
@@ -250,12 +269,10 @@ def fitted_model(setting, code, chain_runs):
     lowest = min(end["ictl"][0] for end in ends)
     highest = max(end["ictl"][1] for end in ends)
     controls = np.geomspace(lowest, 1.03 * highest, RING_POINTS)
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        ring_run = pool.submit(ring_curve, setting, code, controls)
-        sweeps = {state: block_sweep(setting, code, None,
-                                     f"blocks_chop{state}" if setting.chop_en else "blocks", state)
-                  for state in states}
-        tails, frequencies = ring_run.result()
+    tails, frequencies = ring_curve(setting, code, controls)
+    sweeps = {state: block_sweep(setting, code, None,
+                                 f"blocks_chop{state}" if setting.chop_en else "blocks", state)
+              for state in states}
 
     # input stage
     sweep = sweeps[0]
@@ -303,7 +320,7 @@ def fitted_model(setting, code, chain_runs):
     # whole chain in transistors, each chop state against its own model curve
     errors, rows = [], []
     for state in states:
-        measured = chain_runs[state].result()
+        measured = chains[state]
         for vin_point, frequency in zip(CHAIN_INPUTS, measured):
             predicted = points[state][round(vin_point, 6)]
             errors.append(100 * (predicted / frequency - 1))

@@ -1,7 +1,9 @@
+import re
+
 import numpy as np
 import pytest
 
-from aurvo import fit, measure, ngspice
+from aurvo import circuit, fit, measure, model, ngspice
 from aurvo.measure import MeasureError
 from aurvo.model import CHAIN_INPUTS, parameters_text, parse_model_log
 
@@ -225,3 +227,61 @@ def test_parameters_carry_the_strap_and_both_offsets():
     assert "localparam real OFFSET_V = -0.002;" in text
     assert "localparam real OFFSET_CHOP_V = 0.0015;" in text
     assert "localparam bit CHOP_EN = 1'b1;" in text
+
+
+# input sweep
+
+def sweep_setting(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n")
+    return circuit.Setting(corner="tt", header=header, netlist=tmp_path / "cells.spice",
+                           folder=tmp_path, vdd=1.8, temp=27)
+
+
+def fake_transient(monkeypatch, tau, leave_out=()):
+    """A stage that follows vin/R with one pole, in place of ngspice."""
+    decks = []
+
+    def run(text, folder, name, timeout_s):
+        decks.append(text)
+
+    def read_raw(path):
+        words = re.search(r"^vinput vin 0 pwl\((.*)\)$", decks[-1], re.M)[1].split()
+        times, values = np.array(words[::2], float), np.array(words[1::2], float)
+        stop = float(re.search(r"^tran \S+ (\S+)", decks[-1], re.M)[1])
+        time = np.linspace(0, stop, int(stop / 1e-6) + 1)
+        vin = np.interp(time, times, values)
+        top = np.empty_like(vin)
+        top[0] = vin[0]
+        share = 1 - np.exp(-(time[1] - time[0]) / tau)
+        for index in range(1, time.size):
+            top[index] = top[index - 1] + share * (vin[index] - top[index - 1])
+        waves = {"time": time, "v(vin)": vin, "v(xinput.top)": top, "i(vmeter_ictl)": top / 147e3}
+        for device in model.PASS_DEVICES:
+            waves[f"i({model._pass_current(device).lower()})"] = top / 294e3
+        return {name: wave for name, wave in waves.items() if name not in leave_out}
+
+    monkeypatch.setattr(model.ngspice, "run", run)
+    monkeypatch.setattr(model.ngspice, "read_raw", read_raw)
+    return decks
+
+
+def test_block_sweep_reads_each_input_at_the_end_of_its_hold(tmp_path, monkeypatch):
+    decks = fake_transient(monkeypatch, tau=20e-6)
+    sweep = model.block_sweep(sweep_setting(tmp_path), 13)
+    assert "\ntran " in decks[-1] and "\ndc " not in decks[-1]
+    assert sweep["vin"] == pytest.approx(np.arange(73) * 0.025, abs=1e-12)
+    assert sweep["ictl"] == pytest.approx(sweep["vin"] / 147e3, rel=1e-6, abs=1e-15)
+    assert sweep["pass"] == pytest.approx(sweep["vin"] / 147e3, rel=1e-6, abs=1e-15)
+    ends = model.block_sweep(sweep_setting(tmp_path), 13, (0.1, 0.6, 0.5), "span_ends")
+    assert ends["vin"] == pytest.approx([0.1, 0.6])
+    assert ends["top"] == pytest.approx([0.1, 0.6], rel=1e-6)
+
+
+def test_block_sweep_refuses_an_unsettled_stage_or_a_missing_vector(tmp_path, monkeypatch):
+    fake_transient(monkeypatch, tau=200e-6)
+    with pytest.raises(ngspice.SimulationError, match="still moves"):
+        model.block_sweep(sweep_setting(tmp_path), 13)
+    fake_transient(monkeypatch, tau=20e-6, leave_out=("v(xinput.top)",))
+    with pytest.raises(ngspice.SimulationError, match="no v\\(xinput.top\\)"):
+        model.block_sweep(sweep_setting(tmp_path), 13)
