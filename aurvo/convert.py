@@ -17,10 +17,12 @@ from aurvo import bench, circuit, measure, ngspice, trim
 
 CLOCK_PERIOD = 1e-6
 CLOCK_START = 0.1e-6
-# en passes two flip-flops at the clk edges of 3.1 and 4.1 us, and the first window starts one
-# clk cycle later. The ring starts within 0.2 us, so en rises 0.5 us before the ring's window.
-EN_RISE = 2.6e-6
-FIRST_WINDOW = CLOCK_START + 5 * CLOCK_PERIOD
+# reset ends before en, which passes two flip-flops at the clk edges of 1.1 and 2.1 us, and the
+# first window starts one clk cycle later. The ring starts within 0.2 us, so en rises 0.5 us
+# before the ring's window.
+RESET_RELEASE = 0.3e-6
+EN_RISE = 0.6e-6
+FIRST_WINDOW = CLOCK_START + 3 * CLOCK_PERIOD
 WINDOW = 8 * CLOCK_PERIOD
 # the count reaches the window arithmetic two clk cycles after the ring made it
 SAMPLE_LAG = 2 * CLOCK_PERIOD
@@ -36,8 +38,9 @@ CHOP_LAG = 0.3e-9
 CHOP_TOLERANCE = 1e-9
 # once its window has closed, the input drops to the slowest ring until the code is out
 REST_V = 0.1
-# each input is the first window of a run of its own, and the four run side by side
-JOBS = int(os.environ.get("AURVO_CONVERT_JOBS", "4"))
+# each input is the first window of a run of its own. They run one after another, because the
+# sign-off already fills every core and more processes than cores cost CPU time.
+JOBS = int(os.environ.get("AURVO_CONVERT_JOBS", "1"))
 CODE_LINE = re.compile(r"^code (\d+) at (\d+) ns$", re.M)
 CHOP_LINE = re.compile(r"^chop ([01]) at (\d+) ps$", re.M)
 
@@ -45,7 +48,7 @@ COUNTER_LINES = """
 * system clock and reset from logic drivers
 vclock clk_drive 0 pulse(0 {{vdd}} {clock_start:g} 0.2n 0.2n {half:g} {period:g})
 xclockdriver clk_drive 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
-vreset reset_drive 0 pwl(0 {{vdd}} 50n {{vdd}} 50.2n 0 1u 0 1.0002u {{vdd}})
+vreset reset_drive 0 pwl(0 {{vdd}} 50n {{vdd}} 50.2n 0 {release:g} 0 {release_end:g} {{vdd}})
 xresetdriver reset_drive 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2
 """
 # the counter's pins in the order of benches/replay_counter.sv; chop_en is a strap, signal 4
@@ -142,7 +145,8 @@ def window(setting, code, vin, extra):
 def convert(setting):
     code, frequency = bench.trim_result(setting)
     extra = COUNTER_LINES.format(clock_start=CLOCK_START, half=CLOCK_PERIOD / 2 - 0.2e-9,
-                                 period=CLOCK_PERIOD)
+                                 period=CLOCK_PERIOD, release=RESET_RELEASE,
+                                 release_end=RESET_RELEASE + 0.2e-9)
     inputs = INPUTS
     if setting.chop_en:
         at_trim = abs(setting.temp - trim.TRIM_TEMP) < 0.5

@@ -339,6 +339,56 @@ Converter current against mismatch
    clean-clone CI run read 44.1 to 59.1%. The converter draws 10.2 uA at tt, 32 MHz, and
    12.9 uA at ff_hot (idd bench).
 
+Power-down with en high
+   With pd high the bias holds vbn at vssa, so the converter's tail stops and its pair and
+   mirrors carry no current. The hold kept amp at vdda only while en was low, so with pd and en
+   both high nothing drove amp, which drifted from where the hold had left it and took the first
+   inverter through mid-rail. The idd bench held pd high with en low only and did not see it.
+   Run with en also high during pd, the same bench read 2.48 uA at tt and 0.1 V on that
+   converter, nearly all of it in the converter, before amp reached a rail (0.21 uA at ff_hot).
+
+   The converter now has a pd pin. Its tail switch and hold take run, which is en and not pd, from
+   a local gate (an inverter on en and a NOR of en_b and pd) in place of en. With pd high the tail
+   is open and amp is held at vdda whatever en does, and with pd low run follows en, so the signal
+   path is exactly as it was. A second PMOS hold on pd and a pd switch in series with the tail
+   were tried first. They loaded amp and the tail and lowered the duty by up to 0.07% each and
+   0.11% together (duty bench at tt). The gate is placed after the signal path in the netlist,
+   because the kit draws mismatch in netlist order and ahead of the path it moved every sample of
+   converter_duty_mismatch (46.6 to 54.9% in place of 44.1 to 59.1%).
+
+   The idd bench now holds pd high at each of its four inputs with en low and then with en high,
+   and pd_current is the larger of the two. The figures below come from ``signoff sim
+   signoff/aurvo.toml idd --corner tt,ss_cold,ff_hot --at chop_en=0 --samples 0`` with the
+   converter as a schematic and the ring and the DAC extracted. Each figure is the macro's
+   current, for pd high the largest over the four inputs. At ff_hot the converter leaks 0.23 uA in
+   both en states, as before the change, and en high adds 7 nA in the gate and 12 nA in the ring.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - pd high, en low
+        - pd high, en high
+        - Running at 0.35 V
+      * - tt
+        - 3.7 nA
+        - 3.4 nA
+        - 46.23 uA
+      * - ss_cold
+        - 1.9 nA
+        - 1.2 nA
+        - 44.38 uA
+      * - ff_hot
+        - 260 nA
+        - 277 nA
+        - 50.80 uA
+
+   The running current at tt was 46.22 uA before the change, and a scratch run of the converter
+   alone with sine inputs and a 5 ps step gave the same supply current within 0.1 nA at 32 and
+   105 MHz. The duty bench reads 50.23 to 51.74% at tt before and after, each tail within 0.01%,
+   and converter_duty_mismatch reads 44.03 to 59.11% over its ten samples at ff_hot against
+   44.07 to 59.07% before, each sample within 0.05%.
+
 Input stage
 -----------
 
@@ -1073,3 +1123,113 @@ Chopped rows and a slower machine
         - 9
         - 2426
 
+Input sweep in a transient
+   The gmin stepping of the model bench's input sweep came from the compatibility mode. In mode
+   hs, ngspice 45 solves every point of a dc sweep as a new operating point from the devices'
+   initial junction voltages, as HSPICE does, and does not start Newton's iteration from the
+   previous point. The input stage's loop does not converge from there, so most points fell back
+   to gmin stepping. This is why itl2, which only limits the iteration from the previous point,
+   changed nothing. A higher itl1 did act, because it limits the first try at an operating point.
+   The 43 fallbacks at tt fell to 26 with itl1=400 and to 23 with 1000, but the sweep took 22 and
+   30 s against 12 s (two runs at a time). A control-section loop of alter and op fell back at 45
+   of the 73 points, because op starts from scratch in this mode too, and a control section
+   cannot set nodesets.
+
+   The model bench now holds each input for 1 ms in a transient and reads ictl, top and the pass
+   devices' currents at the end of each hold. The inputs are joined by 1 us ramps, and the
+   maximum step is 250 us. Only the initial operating point is solved from scratch, and it
+   converges without gmin stepping. The bench fails the sweep if any of the three curves moves
+   by more than 1e-4 of its value (1e-13 A or 1 nV at the least) over the last half of a hold.
+   Gear integration is used, because trapezoidal steps rang from point to point through the holds
+   and read ictl up to 1% off at 25 mV. Shorter holds of 50 and 100 us left the pass current
+   0.5% and 0.009% off at 0.7 V, where the current limit takes over and the loop settles slowly.
+
+   The table compares the transient with the dc sweep in scratch runs of the sweep's deck, with
+   the bias and the input stage on the schematic and the DAC extracted, at trim code 13. Each
+   change is the largest relative one from 0.1 V to the last point, and for ictl also below 0.1 V
+   where ictl is above 1 nA. The times are of one run at a time on a machine shared with other
+   jobs, and about 1 s of each is the loading of the models.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - chop
+        - Points
+        - dc sweep (fallbacks)
+        - Transient
+        - ictl
+        - top
+        - Pass current
+      * - tt
+        - low
+        - 73
+        - 16.5 s (43)
+        - 4.0 s
+        - 3.6e-9
+        - 5.6e-9
+        - 1.2e-5
+      * - tt
+        - high
+        - 73
+        - 17.8 s (46)
+        - 4.1 s
+        - 3.3e-7
+        - 3.4e-7
+        - 6.9e-5
+      * - ss_cold
+        - low
+        - 65
+        - 18.4 s (46)
+        - 2.9 s
+        - 2.5e-7
+        - 2.4e-7
+        - 1.2e-7
+      * - ss_cold
+        - high
+        - 65
+        - 16.8 s (44)
+        - 3.6 s
+        - 1.3e-8
+        - 1.3e-8
+        - 1.4e-7
+      * - ff_hot
+        - low
+        - 80
+        - 10.2 s (33)
+        - 3.7 s
+        - 1.9e-8
+        - 4.3e-10
+        - 3.7e-10
+      * - ff_hot
+        - high
+        - 80
+        - 8.4 s (34)
+        - 4.6 s
+        - 8.0e-8
+        - 9.1e-9
+        - 8.5e-6
+
+   The whole model bench at tt with chop_en low, rerun on the netlist of the earlier record,
+   printed the input stage's fit unchanged in every digit. The INL read 1.3323% FS against 1.3152,
+   and the largest model error 0.7717% against 0.7871. These moves come from the ring curve,
+   whose control currents are taken from the span's end points. Those moved by up to 4e-10, and the
+   ring's transient turns that into up to 0.07% of frequency. Within that run, pinned to two
+   cores, the sweep took 8.1 s beside the ring curve and the chain, against 11.6 s in the earlier
+   record.
+
+One process a core, and a shorter wait before the first window
+   The clean-clone CI run of the chopped netlist on the machine of this record took 1994 s and
+   230 CPU-minutes, over both limits. Part of the CPU time was the load itself: the conversion
+   bench ran its four inputs side by side and the model bench its block curves beside the whole
+   chain, on top of the sign-off's eight jobs. Eight copies of one scratch deck run together with
+   three other simulations took 19.9 s of CPU each, against 16.4 s for four copies and 17.2 s for
+   six, so more processes than cores cost about a fifth more CPU time. Both benches now run their
+   simulations one after another, and the sign-off's jobs are the only parallelism.
+
+   A conversion run also spent its first 2.6 us waiting for the counter's reset and en with the
+   ring stopped, and the 1 ns step made that cost 17 s of the run's 122 s (scratch run of the
+   0.35 V input at tt, alone). Reset now ends at 0.3 us and en rises at 0.6 us, 0.5 us before the
+   ring's window as before, so every window starts 2 us earlier. A conversion at tt with the new
+   timing read 127, 255, 0 and 255 at 0.35, 0.6, 0.1 and 1.0 V, as before (signoff sim at tt,
+   ring and DAC extracted).

@@ -13,7 +13,7 @@ def square(time, period, start, stop, vdd=1.8):
 def bench_waves(fout_hz, stop=14e-6, step=0.25e-9):
     time = np.arange(0, stop, step)
     clk = square(time, convert.CLOCK_PERIOD, convert.CLOCK_START, stop)
-    reset_low = (time >= 50e-9) & (time < 1e-6)
+    reset_low = (time >= 50e-9) & (time < convert.RESET_RELEASE)
     return {
         "time": time,
         "v(fbuf)": square(time, 1 / fout_hz, convert.EN_RISE + 0.1e-6, stop),
@@ -50,7 +50,7 @@ def test_chop_schedule_toggles_where_each_window_closes():
     edges = convert.chop_schedule(2, 22e-6)
     assert edges == pytest.approx([closing + convert.CHOP_LAG,
                                    closing + convert.WINDOW + convert.CHOP_LAG])
-    assert abs(edges[0] - 11.1e-6) < 1e-9
+    assert abs(edges[0] - 9.1e-6) < 1e-9
     assert convert.chop_schedule(2, closing - 1e-9) == []
 
 
