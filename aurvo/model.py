@@ -1,8 +1,10 @@
 """Real-number model bench: block curves in ngspice, the model and the counter in Icarus."""
 
 import csv
+import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -250,13 +252,35 @@ def write_csv(path, header, rows):
         writer.writerows(rows)
 
 
+class Done:
+    """A result computed on the spot, read like a future."""
+
+    def __init__(self, function, *args):
+        self.value = function(*args)
+
+    def result(self):
+        return self.value
+
+
+def spare_cores():
+    """Cores that no other process is using, from the last minute's load."""
+    return (os.cpu_count() or 1) - os.getloadavg()[0]
+
+
 def model(setting):
     code = bench.trimmed(setting)
     states = (0, 1) if setting.chop_en else (0,)
-    return fitted_model(setting, code, {state: chain(setting, code, state) for state in states})
+
+    # the whole chain and the ring's curve run beside the input sweeps where cores are idle, as
+    # in the sign-off's fault runs; on a full machine another process only costs CPU time
+    workers = len(states) + 1 if spare_cores() > len(states) + 2 else 0
+    with ThreadPoolExecutor(max_workers=max(workers, 1)) as pool:
+        later = pool.submit if workers else Done
+        chains = {state: later(chain, setting, code, state) for state in states}
+        return fitted_model(setting, code, chains, later)
 
 
-def fitted_model(setting, code, chains):
+def fitted_model(setting, code, chains, later=Done):
     states = tuple(chains)
 
     # the ring's curve spans the control currents at the ends of the span
@@ -269,10 +293,11 @@ def fitted_model(setting, code, chains):
     lowest = min(end["ictl"][0] for end in ends)
     highest = max(end["ictl"][1] for end in ends)
     controls = np.geomspace(lowest, 1.03 * highest, RING_POINTS)
-    tails, frequencies = ring_curve(setting, code, controls)
+    ring_run = later(ring_curve, setting, code, controls)
     sweeps = {state: block_sweep(setting, code, None,
                                  f"blocks_chop{state}" if setting.chop_en else "blocks", state)
               for state in states}
+    tails, frequencies = ring_run.result()
 
     # input stage
     sweep = sweeps[0]
@@ -320,7 +345,7 @@ def fitted_model(setting, code, chains):
     # whole chain in transistors, each chop state against its own model curve
     errors, rows = [], []
     for state in states:
-        measured = chains[state]
+        measured = chains[state].result()
         for vin_point, frequency in zip(CHAIN_INPUTS, measured):
             predicted = points[state][round(vin_point, 6)]
             errors.append(100 * (predicted / frequency - 1))

@@ -1233,3 +1233,18 @@ One process a core, and a shorter wait before the first window
    ring's window as before, so every window starts 2 us earlier. A conversion at tt with the new
    timing read 127, 255, 0 and 255 at 0.35, 0.6, 0.1 and 1.0 V, as before (signoff sim at tt,
    ring and DAC extracted).
+
+   The sign-off runs a fault's corners one after another, with most cores idle, and the model
+   bench's two fault runs then became the longest part of CI (748 s against 407 s). The model
+   bench therefore runs the whole chain and the ring's curve beside its input sweeps when the
+   last minute's load leaves the cores for them, and in sequence otherwise. Its figures are the
+   same either way: 1.28008% FS and 0.83561% at tt in both (sign-off run and a scratch run with
+   the threads, schematic input stage).
+
+   A faster operating point was tried and not kept. Every whole-macro transient starts with an
+   operating point that fails Newton's iteration and dynamic gmin stepping before true gmin
+   stepping converges, about 2 s a time and seven times a trim. The stepped gmin of gminsteps=10
+   reached a point within 40 uV in under 1 s at tt, but it failed at ss_cold at two of the three
+   supplies, and the trimmed frequency moved by up to 0.25% where it converged (scratch trims at
+   the three corners and supplies), because the 0.3 us before the trim's window does not forget
+   the starting point entirely.
