@@ -1239,7 +1239,9 @@ One process a core, and a shorter wait before the first window
    bench therefore runs the whole chain and the ring's curve beside its input sweeps when the
    last minute's load leaves the cores for them, and in sequence otherwise. Its figures are the
    same either way: 1.28008% FS and 0.83561% at tt in both (sign-off run and a scratch run with
-   the threads, schematic input stage).
+   the threads, schematic input stage). With the sequential benches a clean-clone run took
+   2133 s and 207 CPU-minutes; with the model bench's threads in the fault runs it took 1762 s
+   and 190 CPU-minutes (1246 s for the specification rows, 486 s for the faults).
 
    A faster operating point was tried and not kept. Every whole-macro transient starts with an
    operating point that fails Newton's iteration and dynamic gmin stepping before true gmin

@@ -31,7 +31,7 @@ unless a corner is named.
      - Regulated V-to-I. Matched lvt followers on vin and on the top of R, and an OTA that
        drives an NMOS pass device into R, so the top of R follows vin to within mismatch.
      - transfer and convert at ss_cold and ff_hot, stability
-     - Span 255 at every corner and at ss, 1.62 V, 85 °C. Gain 77.2 MHz/V at least (ss_cold). Phase margin 71.1° at least (ff_hot, 0.6 V).
+     - Span 255 at every corner and at ss, 1.62 V, 85 °C. Gain 78.8 MHz/V at least (ss, 1.62 V, 85 °C). Phase margin 71.1° at least (ff_hot, 0.6 V).
    * - R2
      - The transconductor's 1/gm was left out of the transfer. At ff_hot, 0.1 V, the trimmed
        local gain is 68.6 MHz/V.
@@ -79,14 +79,14 @@ unless a corner is named.
      - major
      - Per-run budgets (trim step 10 s, transfer as one stepped transient, convert 180 s).
      - CI wall time
-     - CI 1406 s wall and 167 CPU-minutes on 8 cores in a clean-clone run with an empty HOME (1312 s with 155 and 1379 s with 163 CPU-minutes in two earlier ones). A trim takes about 22 s at tt on a quiet core. Under the sign-off's load the model bench takes 160 to 355 s a corner and the conversion 154 to 364 s, over its 180 s budget; alone at tt the conversion with its trim takes 126 s (make convert).
+     - CI 1762 s wall and 190 CPU-minutes on 8 cores in a clean-clone run with an empty HOME, with the chopped rows. A trim takes about 36 s at tt on a quiet core. The conversion with its trim takes about 7 minutes a corner alone at tt (four inputs in turn), over its 180 s budget.
    * - R9
      - INL is δ/6 of the range for a linear gain error, so ±12% gives 2.0% FS. The highest
        ring frequency is 102 MHz, not 100.
      - minor
      - Local gain within ±8% over the unclamped range, counter timed for 110 MHz.
      - linearity (model), transfer, counter_tb case ring_110mhz, counter_flow
-     - Least local gain 80.2 (tt), 77.2 (ss_cold) and 81.1 MHz/V (ff_hot) over the span. INL of the model 1.32% FS (tt), 1.96% (ss_cold, 0.04% FS from the limit), 1.14% (ff_hot). The counter counts 880 edges at 110 MHz and closes timing at 150 MHz.
+     - Least local gain 80.7 (tt), 79.0 (ss_cold) and 80.2 MHz/V (ff_hot) over the span. INL of the model 1.28% FS (tt), 1.93% (ss_cold, 0.07% FS from the limit), 1.13% (ff_hot). The counter counts 880 edges at 110 MHz and closes timing at 150 MHz.
    * - R10
      - A follower body tied to vdda bends the slope by only 3.5%, too little to move the
        model's INL.
@@ -235,7 +235,7 @@ unless a corner is named.
        frequency of both chop states, and chop_en never changes afterwards.
      - midscale_after_trim_chopped at every corner, conversion_midscale_chopped,
        conversion_span_chopped
-     - Trimmed in the chopped mode to 31.87 MHz at tt (32.16 MHz ss_cold, 32.19 MHz ff_hot), and
+     - Trimmed in the chopped mode to 31.82 MHz at tt (32.21 MHz ss_cold, 32.23 MHz ff_hot), and
        code 127 at 0.35 V at tt.
    * - R25
      - With iref absent and pd low the OTA's tail and sink are off, the pass device turns fully
