@@ -79,7 +79,7 @@ unless a corner is named.
      - major
      - Per-run budgets (trim step 10 s, transfer as one stepped transient, convert 180 s).
      - CI wall time
-     - CI 1762 s wall and 190 CPU-minutes on 8 cores in a clean-clone run with an empty HOME, with the chopped rows. A trim takes about 36 s at tt on a quiet core. The conversion with its trim takes about 7 minutes a corner alone at tt (four inputs in turn), over its 180 s budget.
+     - CI 1762 s wall and 190 CPU-minutes on 8 cores in a clean-clone run with an empty HOME, with the chopped rows. A trim takes about 36 s at tt on a quiet core. The conversion with its trim took about 6 minutes alone at tt (four inputs in turn, signoff sim at tt), over its 180 s budget.
    * - R9
      - INL is δ/6 of the range for a linear gain error, so ±12% gives 2.0% FS. The highest
        ring frequency is 102 MHz, not 100.
