@@ -86,8 +86,8 @@ Power-down
 
 With pd high every current of the macro stops, whether iref flows or not. The bias holds vbn at
 vssa and vbp at vdda, the input stage holds the pass device's gate and ictl at vssa and opens
-the path of R, the replica holds vc at vdda, and the converter opens its tail and holds fout
-low whatever en does. iref, when it flows, then runs to vssa through the vbn clamp. The macro
+the path of R, the replica holds vc at vdda, and the converter, whose tail stops with vbn, holds
+fout low whatever en does. iref, when it flows, then runs to vssa through the vbn clamp. The macro
 draws leakage only.
 
 en must be low while pd is high. The wake-up sequence is:
@@ -158,8 +158,9 @@ and with pd high. iref flows in every case, and the DAC draws nothing from vdda.
 
 .. include:: datasheet_blocks.rst
 
-The supply current excludes iref. With en low the tails keep flowing into the preset, so the
-macro draws most of its running current while iref flows. At ff_hot the running current is
+The supply current excludes iref. With en low the ring's tails keep flowing into the preset and
+the converter's tail into vdda, so the macro draws most of its running current while iref
+flows. At ff_hot the running current is
 50.8 uA, over the 44 uA that the architecture budgets there, and at tt 46.2 uA against its
 38 uA budget (both open in signoff/pending). With pd high the macro draws leakage, most of it
 in the converter's output mirror at ff_hot. The code at 0.35 V falls as iref rises, because

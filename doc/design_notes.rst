@@ -389,6 +389,32 @@ Power-down with en high
    and converter_duty_mismatch reads 44.03 to 59.11% over its ten samples at ff_hot against
    44.07 to 59.07% before, each sample within 0.05%.
 
+Tail switch kicked the bias at en
+   At 1.98 V and -40 °C the startup bench missed 200 ns at two crossings of the specification's
+   ranges: 256.6 ns at 0.1 V at ss with passives high (trim code 16, first periods 5.5%, 3.8%
+   and 0.6% long) and 202.3 ns at 0.125 V at ff with passives low (code 8). The three corners
+   and the crossings run before take 1.98 V only at 85 °C. The converter's tail switch was open
+   while en was low, so its tail device sat in triode with its drain at vssa. When en closed the
+   switch the device went into saturation, and its channel charge went into vbn, which rose by
+   9 mV and took about 100 ns to return. vbn also sets the swing reference and the swing
+   amplifier's tail, so vdda - vsw fell by 25 mV, vc rose by 13 mV over 100 ns and took about
+   300 ns more to return, and the loads stayed weak meanwhile (scratch copies of the startup
+   bench's deck at ss, 1.98 V, -40 °C, ring and DAC extracted). The drain's step follows the
+   supply, and at ss_cold (1.62 V) start-up took 132 ns. With the tail switch held closed in
+   the same deck, vbn moved by 2.7 mV, vc by 5 mV, and start-up took 126.1 ns.
+
+   The tail now runs while en is low, into vdda through an NMOS switch on en_b, and the switch
+   into the pair closes as that one opens, so the tail device stays saturated through en. The
+   new device is placed after the rest of the converter, so the kit's mismatch draws of the
+   signal path are unchanged. ``signoff sim signoff/aurvo.toml startup`` (ring and DAC
+   extracted) then gives 127.8 and 94.4 ns at ss (0.1 and 0.125 V), 142.0 and 101.5 ns at ff,
+   129.1, 127.2 and 136.0 ns at tt, ss_cold and ff_hot (133, 132 and 138 ns before), and 113.4
+   to 147.7 ns over the ten samples at tt. The planted fault without the preset pair still
+   misses, at 218.9 ns at ff_hot. With en low the converter now draws its tail, so the macro's
+   en-low current at 0.35 V rose from 36.3 to 40.7 uA at tt and from 38.2 to 42.9 uA at ff_hot,
+   and the running and pd-high currents moved by under 0.2 uA (idd bench at tt and ff_hot). The
+   duty bench's ten samples at ff_hot read 43.9 to 59.1%.
+
 Input stage
 -----------
 

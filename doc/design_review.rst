@@ -7,7 +7,8 @@ and the run that shows it closed. A second reading of the plan added R11. The ch
 the swing loop was reviewed in the same way and added R12 to R19, of which R18 and R19 come from
 reading the first netlist's transfer waveforms. The change that added power-down and the current
 cuts was reviewed in the same way and added R20 to R25, of which R25 also comes from runs of the
-netlist of the time. R20 and R24 concern the chopped input. The last column gives the result of the latest
+netlist of the time. R20 and R24 concern the chopped input, and R31 comes from a start-up run
+at a crossing of the specification's ranges. The last column gives the result of the latest
 ``signoff run signoff/aurvo.toml`` of the README's clean-clone CI run, with the ring and the DAC
 extracted from their drawn layouts and the other blocks as schematics, at the typical corner
 unless a corner is named.
@@ -250,3 +251,10 @@ unless a corner is named.
        current limit's own bias line rises to vdda and cuts the path of R (the pass gate itself
        still floats high). With vin at vdda the current is 1.06 to 1.12 times that at 0.6 V and
        the code is 255. With pd high 3.7 nA at tt, 0.26 uA at ff_hot.
+   * - R31
+     - At 1.98 V, -40 °C start-up took 257 ns (ss), 202 ns (ff): the converter's switched tail
+       kicked vbn and vc at en.
+     - major
+     - Converter tail steered to vdda with en low.
+     - startup_slow_cold_high_supply, startup_fast_cold_high_supply
+     - 128 ns (ss), 142 ns (ff).

@@ -45,6 +45,11 @@ xmp_run_pd run pd stack vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122
 xmn_run_en run en_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; en low takes run low
 xmn_run_pd run pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; pd high takes run low, which opens the tail and asserts the hold
 
+* tail dump
+* While en is low the tail runs into vdda, so the tail device stays saturated through en. A
+* switched tail moves its channel charge into vbn, which also sets the ring's swing reference.
+xmn_dump tail en_b vdda vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the tail switch
+
 * estimated wire
 cw_en_b en_b vssa 1f
 cw_stack stack vssa 1f
