@@ -413,7 +413,8 @@ Tail switch kicked the bias at en
    misses, at 218.9 ns at ff_hot. With en low the converter now draws its tail, so the macro's
    en-low current at 0.35 V rose from 36.3 to 40.7 uA at tt and from 38.2 to 42.9 uA at ff_hot,
    and the running and pd-high currents moved by under 0.2 uA (idd bench at tt and ff_hot). The
-   duty bench's ten samples at ff_hot read 43.9 to 59.1%.
+   duty bench's ten samples at ff_hot read 43.9 to 59.1%, and the startup bench at the seven
+   corners of crossings/crossings.toml reads 119.5 to 137.1 ns.
 
 Input stage
 -----------
