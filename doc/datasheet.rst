@@ -49,7 +49,7 @@ iref     input     2 uA typical    reference current sunk into the macro, the ra
                                    voltage across a res_high_po, so it follows the poly sheet
 pd       input     CMOS            power-down, active high; every current of the macro stops
 en       input     CMOS            starts the ring, the converter and the counter's windows;
-                                   low while pd is high
+                                   low while pd is high, and for 8 us after power-up
 chop     input     CMOS            chopper state of the input stage, from the counter's chop
 trim4:0  input     CMOS            trim code, static after the production trim
 fout     output    CMOS            ring clock, also the counter's clock
@@ -96,6 +96,10 @@ en must be low while pd is high. The wake-up sequence is:
 2. Wait at least 8 us, while the bias, the V-to-I loop, the DAC line and vc settle. The DAC line
    at 0.1 V is the slowest.
 3. Raise en. The ring starts within the start-up time given below.
+
+At power-up the same order applies. Hold en low while vdda rises, wait at least 8 us after vdda
+is within its range with pd low, then raise en. With en high while vdda rises, the ring can stay
+stopped for several microseconds after the supply is up, and the first codes are wrong.
 
 The macro has safe states outside that sequence. With iref absent and pd low, the bias line of
 the input stage's current limit rises to vdda and cuts the path of R, so no branch runs away
