@@ -36,6 +36,10 @@ WAKE_DELAY = 8e-6
 WAKE_RUN = 2e-6
 STEP_SETTLE = 1.5e-6
 RUN = 1.5e-6
+# start-up: en rises from the operating point with en low, and the settled period is read at
+# the end of the record
+STARTUP_EN = 0.1e-6
+STARTUP_RECORD = 2e-6
 # a window starts this long after its en edge, so the loops have settled
 WINDOW_DELAY = 0.5e-6
 COUNT_WINDOW = 8e-6
@@ -197,16 +201,16 @@ def transfer(setting):
 def startup(setting):
     vin = float(os.environ.get("SIGNOFF_VIN", "0.1"))
     code = trimmed(setting)
-    en_rise, stop = 0.5e-6, 2.5e-6
-    text = circuit.deck(setting, setting.temp, code, [(0, vin)], en_rise, stop,
+    stop = STARTUP_EN + STARTUP_RECORD
+    text = circuit.deck(setting, setting.temp, code, [(0, vin)], STARTUP_EN, stop,
                         ["v(fbuf)"], step=0.5e-9)
     waves = circuit.simulate(setting, "startup", text)
     try:
-        delay = measure.start_time(waves["time"], waves["v(fbuf)"], setting.vdd / 2, en_rise)
+        delay = measure.start_time(waves["time"], waves["v(fbuf)"], setting.vdd / 2, STARTUP_EN)
     except measure.MeasureError as exc:
         # no settled oscillation in the record: the record length is a lower bound
         print(f"no start-up inside the record ({exc})", file=sys.stderr)
-        delay = stop - en_rise
+        delay = STARTUP_RECORD
     return {"t_osc_ns": delay * 1e9}
 
 

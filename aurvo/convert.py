@@ -36,8 +36,12 @@ CHOPPED_INPUTS_AWAY_FROM_TRIM = (0.6, 0.1)
 # chop leaves its driver just after clk does; the replayed counter's edge must lie this close
 CHOP_LAG = 0.3e-9
 CHOP_TOLERANCE = 1e-9
-# once its window has closed, the input drops to the slowest ring until the code is out
+# once its window has closed, the input drops to the slowest ring
 REST_V = 0.1
+# The transistor run ends shortly after the clk edge that takes the last closing sample, since
+# no later fout edge reaches the code. The counter's clk then runs on in the replay, as edges
+# one period apart, until the code is out.
+ANALOG_MARGIN = 0.1e-6
 # each input is the first window of a run of its own. They run one after another, because the
 # sign-off already fills every core and more processes than cores cost CPU time.
 JOBS = int(os.environ.get("AURVO_CONVERT_JOBS", "1"))
@@ -77,6 +81,24 @@ def logic_events(waves, level, chop_en=False):
                 events.append((round((at + INPUT_DELAY_S) * 1e12), pin, value))
     events.sort()
     return events
+
+
+def extend_clock(events, stop):
+    """The events with clk's last rising and falling edges repeated every period up to stop."""
+    last = {}
+    for time, pin, level in events:
+        if pin == LOGIC_PINS.index("clk"):
+            last[level] = time
+    if set(last) != {0, 1}:
+        raise ngspice.SimulationError("no rising and falling clk edge to extend")
+    period = round(CLOCK_PERIOD * 1e12)
+    added = []
+    for level, time in last.items():
+        time += period
+        while time <= stop * 1e12:
+            added.append((time, LOGIC_PINS.index("clk"), level))
+            time += period
+    return sorted(events + added)
 
 
 def count(folder, events, chop_edges=None):
@@ -127,16 +149,18 @@ def window(setting, code, vin, extra):
     folder = setting.folder / "convert" / f"vin_{vin:g}"
     compile_counter(folder)
     windows = 2 if setting.chop_en else 1
-    points = circuit.steps((vin, REST_V), FIRST_WINDOW - SAMPLE_LAG + windows * WINDOW, WINDOW)
-    stop = FIRST_WINDOW + windows * WINDOW + 0.6 * CLOCK_PERIOD
+    closing = FIRST_WINDOW - SAMPLE_LAG + windows * WINDOW
+    points = circuit.steps((vin, REST_V), closing, WINDOW)
+    stop = closing + ANALOG_MARGIN
     chop_edges = chop_schedule(windows, stop) if setting.chop_en else []
     save = [f"v({name})" for name in LOGIC_PINS]
     text = circuit.deck(setting, setting.temp, code, points, EN_RISE, stop, save,
                         step=1e-9, extra=extra, chop_edges=chop_edges)
     ngspice.run(text, folder, "bench", timeout_s=1800)
     waves = ngspice.read_raw(folder / "bench.raw")
-    codes = count(folder, logic_events(waves, setting.vdd / 2, setting.chop_en),
-                  chop_edges if setting.chop_en else None)
+    events = extend_clock(logic_events(waves, setting.vdd / 2, setting.chop_en),
+                          FIRST_WINDOW + windows * WINDOW + 0.6 * CLOCK_PERIOD)
+    codes = count(folder, events, chop_edges if setting.chop_en else None)
     if len(codes) != 1:
         raise ngspice.SimulationError(f"{folder}: {len(codes)} codes from the counter, 1 expected")
     return codes[0]

@@ -5,6 +5,7 @@ import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -262,9 +263,18 @@ class Done:
         return self.value
 
 
-def spare_cores():
-    """Cores that no other process is using, from the last minute's load."""
-    return (os.cpu_count() or 1) - os.getloadavg()[0]
+def spare_cores(loadavg="/proc/loadavg"):
+    """Cores that no other task is running on now, from the kernel's count of runnable tasks.
+
+    The count of this moment, not the last minute's load, because the sign-off's fault runs
+    start on a machine that its specification rows have just filled.
+    """
+    fields = Path(loadavg).read_text().split()
+    running, _, total = fields[3].partition("/") if len(fields) == 5 else ("", "", "")
+    if not (running.isdigit() and total.isdigit()):
+        raise ValueError(f"{loadavg}: no count of runnable tasks in {' '.join(fields)!r}")
+    # the count holds this process too
+    return (os.cpu_count() or 1) - (int(running) - 1)
 
 
 def model(setting):

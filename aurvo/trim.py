@@ -74,9 +74,10 @@ def search(setting, log=sys.stderr, frequency_of=None):
         if at(code | bit) <= TARGET_HZ:
             code |= bit
 
-    # the last step leaves the target between code and code + 1
-    for neighbour in (code - 1, code, code + 1):
-        if 0 <= neighbour <= 31:
+    # the last step leaves the target between code and code + 1. code - 1 lies further below
+    # it than code, so only the two sides of that step are measured.
+    for neighbour in (code, code + 1):
+        if neighbour <= 31:
             at(neighbour)
     best = min(measured, key=lambda c: abs(measured[c] - TARGET_HZ))
     error = measured[best] / TARGET_HZ - 1

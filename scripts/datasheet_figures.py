@@ -155,6 +155,9 @@ def main():
         f"startup, {SIGNOFF}, {EXTRACTED}")
     add("the same with mismatch", "10 samples at tt", *spread(every("startup_mismatch"), 0)[:1], "",
         spread(every("startup_mismatch"), 0)[1], "ns", f"startup, {SIGNOFF}, {EXTRACTED}")
+    cold = every("startup_slow_cold_high_supply") + every("startup_fast_cold_high_supply")
+    add("the same at 1.98 V and -40 C", "ss and ff, 0.1 and 0.125 V", *spread(cold, 0)[:1], "",
+        spread(cold, 0)[1], "ns", f"startup, {SIGNOFF}, {EXTRACTED}")
     add("V-to-I loop phase margin", "0.1 and 0.6 V, both chop states",
         f"{min(every('stability')):.1f}", "", "", "deg", f"stability, {SIGNOFF}, schematic")
     add("swing loop phase margin", "0.1 and 0.6 V, the ring as load",

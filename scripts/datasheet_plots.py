@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from aurvo import measure, ngspice  # noqa: E402
+from aurvo import bench, measure, ngspice  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -83,7 +83,7 @@ def startup(spec, out):
         if not found:
             raise SystemExit(f"{folder}: no t_osc_ns in command.log")
         waves = ngspice.read_raw(folder / "startup" / "bench.raw")
-        time = (waves["time"] - 0.5e-6) * 1e9
+        time = (waves["time"] - bench.STARTUP_EN) * 1e9
         keep = (time > -50) & (time < 400)
         vdd = waves["v(fbuf)"].max()
         axes.plot(time[keep], waves["v(fbuf)"][keep] / vdd + 1.3 * offset,

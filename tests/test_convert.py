@@ -61,3 +61,30 @@ def test_chop_check_needs_every_edge_in_place(tmp_path):
                     [11.1e-6, 18.1e-6], [19.1e-6, 11.1e-6]):
         with pytest.raises(convert.ngspice.SimulationError):
             convert.check_chop(tmp_path, counter, bench)
+
+
+def test_replay_on_a_run_cut_after_the_closing_sample(tmp_path):
+    convert.compile_counter(tmp_path)
+    closing = convert.FIRST_WINDOW - convert.SAMPLE_LAG + convert.WINDOW
+    code_out = convert.FIRST_WINDOW + convert.WINDOW + 0.6 * convert.CLOCK_PERIOD
+    for fout_hz, expected in ((32e6, 128), (40e6, 192)):
+        full = convert.logic_events(bench_waves(fout_hz), 0.9)
+        cut = convert.logic_events(bench_waves(fout_hz, stop=closing + convert.ANALOG_MARGIN), 0.9)
+        extended = convert.extend_clock(cut, code_out)
+        assert [c for c, _ in convert.count(tmp_path, extended)] == [expected]
+        assert convert.count(tmp_path, extended) == convert.count(tmp_path, full)[:1]
+        # the fixture's edges lie on a 0.25 ns grid
+        clk = [(t, level) for t, pin, level in extended if pin == 1 and t > closing * 1e12]
+        reference = [(t, level) for t, pin, level in full
+                     if pin == 1 and closing * 1e12 < t <= code_out * 1e12]
+        assert [level for _, level in clk] == [level for _, level in reference]
+        assert np.allclose([t for t, _ in clk], [t for t, _ in reference], atol=300, rtol=0)
+
+
+def test_clock_extension_needs_both_clk_edges():
+    events = [(t, pin, level) for t, pin, level in convert.logic_events(bench_waves(32e6), 0.9)
+              if not (pin == 1 and level == 0)]
+    with pytest.raises(convert.ngspice.SimulationError):
+        convert.extend_clock(events, 12e-6)
+    with pytest.raises(convert.ngspice.SimulationError):
+        convert.extend_clock([], 12e-6)

@@ -1,3 +1,4 @@
+import os
 import re
 
 import numpy as np
@@ -285,3 +286,15 @@ def test_block_sweep_refuses_an_unsettled_stage_or_a_missing_vector(tmp_path, mo
     fake_transient(monkeypatch, tau=20e-6, leave_out=("v(xinput.top)",))
     with pytest.raises(ngspice.SimulationError, match="no v\\(xinput.top\\)"):
         model.block_sweep(sweep_setting(tmp_path), 13)
+
+
+def test_spare_cores_from_the_count_of_runnable_tasks(tmp_path):
+    loadavg = tmp_path / "loadavg"
+    loadavg.write_text("7.95 7.60 5.12 3/412 81234\n")
+    assert model.spare_cores(loadavg) == (os.cpu_count() or 1) - 2
+    loadavg.write_text("0.10 0.20 0.30 9/412 81234\n")
+    assert model.spare_cores(loadavg) == (os.cpu_count() or 1) - 8
+    for garbled in ("", "7.95 7.60 5.12 412 81234\n", "7.95 7.60 5.12 x/412 81234\n", "3/412\n"):
+        loadavg.write_text(garbled)
+        with pytest.raises(ValueError):
+            model.spare_cores(loadavg)

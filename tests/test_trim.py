@@ -28,7 +28,8 @@ def test_search_finds_closest_code(base):
     best = min(range(32), key=lambda c: abs(law(c) - 32e6))
     assert code == best
     assert frequency == law(best)
-    assert len(calls) == len(set(calls)) <= 8
+    # five search steps, and at most one side of the last step not measured yet
+    assert len(calls) == len(set(calls)) <= 6
 
 
 def test_search_picks_upper_neighbour():
