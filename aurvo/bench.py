@@ -39,7 +39,7 @@ RUN = 1.5e-6
 # start-up: en rises from the operating point with en low, and the settled period is read at
 # the end of the record
 STARTUP_EN = 0.1e-6
-STARTUP_RECORD = 2e-6
+STARTUP_RECORD = 1.5e-6
 # a window starts this long after its en edge, so the loops have settled
 WINDOW_DELAY = 0.5e-6
 COUNT_WINDOW = 8e-6

@@ -15,7 +15,7 @@ TRIM_VIN = 0.35
 # the bias is settled before en; vc and the tails settle within 0.2 us after it
 EN_RISE = 10e-9
 START = 0.3e-6
-STOP = 0.6e-6
+STOP = 0.5e-6
 STEP = 1e-9
 
 
