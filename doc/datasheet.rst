@@ -164,18 +164,17 @@ and with pd high. iref flows in every case, and the DAC draws nothing from vdda.
 
 The supply current excludes iref. With en low the ring's tails keep flowing into the preset and
 the converter's tail into vdda, so the macro draws most of its running current while iref
-flows. At ff_hot the running current is
-50.8 uA, over the 44 uA that the architecture budgets there, and at tt 46.2 uA against its
-38 uA budget (both open in signoff/pending). With pd high the macro draws leakage, most of it
-in the converter's output mirror at ff_hot. The code at 0.35 V falls as iref rises, because
-the ring's swing is a copy of iref across a poly resistor, and rises with vdda by 2.5 to 3.7
+flows. At ff_hot the running current is 50.6 uA, over the 44 uA that the architecture budgets
+there, and at tt 46.2 uA against its 38 uA budget (both open in signoff/pending). With pd high
+the macro draws leakage, most of it in the converter's output mirror at ff_hot. The code at 0.35 V falls as iref rises, because
+the ring's swing is a copy of iref across a poly resistor, and rises with vdda by 2.6 to 4.0
 codes for each 0.1 V. The INL is the model's, over a slow ramp through the counter RTL, and the
 model agrees with the whole macro in transistors within the figure given.
 
 The model's record (doc/model_record.rst, ``make model-record``) repeats the model bench at
 -40, 27 and 85 °C at each process and supply corner, trimmed at 27 °C, with chop_en low. Over
-those nine points the code at 0.35 V lies between 121.4 and 133.7, the INL between 1.14% and
-1.96% of full scale, and the model agrees with the transistors within 2.18%.
+those nine points the code at 0.35 V lies between 121.5 and 133.8, the INL between 1.07% and
+1.87% of full scale, and the model agrees with the transistors within 2.18%.
 
 Timing
 ------

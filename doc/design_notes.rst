@@ -1277,3 +1277,87 @@ One process a core, and a shorter wait before the first window
    supplies, and the trimmed frequency moved by up to 0.25% where it converged (scratch trims at
    the three corners and supplies), because the 0.3 us before the trim's window does not forget
    the starting point entirely.
+
+Start-up rows at the high supply, and shorter runs
+   The two start-up rows at 1.98 V and -40 °C add four start-up runs, each with its own trim.
+   The first clean-clone CI run with them took 1862 s and 206 CPU-minutes, over both limits.
+   These cuts followed, each checked to leave the figures of its bench as they were:
+
+   * The conversion bench ends its transistor run 0.1 us after the clk edge that takes the last
+     closing sample, since no later fout edge reaches the code. The replayed counter then gets
+     the remaining clk edges one period apart until the code is out. At tt the events up to that
+     edge were identical to those of the full run at 0.35 V, and the codes were 127, 255, 0 and
+     255 with the same valid times. This removes about a fifth of each unchopped run and an
+     eighth of each chopped one.
+   * The trim no longer measures the code below its result, which always lies further from
+     32 MHz than the result does. 38 of the 454 trim transients of that run were such codes.
+   * The start-up bench raises en at 0.1 us instead of 0.5 us, and its record ends 1.5 us after
+     en instead of 2 us. Every start-up figure of the three corners, the ten samples at tt and
+     the new rows came out the same to the digit, and the planted fault without the preset pair
+     read the same 219, 229 and 231 ns with the record cut at 1.5 us.
+   * The model bench counts idle cores from the kernel's count of runnable tasks instead of the
+     last minute's load. That load was still near eight when the fault runs began, so the first
+     model run of each fault had kept to one process (185 s against about 150 s since).
+
+   The second run took 1803 s and 202 CPU-minutes. The trim's transient then ended at 0.5 us
+   instead of 0.6 us, with its window still starting at 0.3 us. At the nine process and supply
+   points and the ten mismatch samples at tt every trim code stayed the same, and the trimmed
+   frequencies moved by -0.45 to +0.18% (scratch trims, ring and DAC extracted). A window from
+   0.2 to 0.5 us was tried first and not kept: it read 0.17% slow on average against the
+   0.3 to 0.6 us window and moved the code at ff, 1.8 V from 8 to 9. The third run took 1665 s
+   and 184 CPU-minutes (1181 s for the specification rows, 447 s for the faults).
+
+   Seconds from each run folder's first file to its last in the third run, summed over corners,
+   samples and conditions (under load from the other runs):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - Seconds
+      * - convert
+        - 7
+        - 3015
+      * - trim
+        - 39
+        - 1564
+      * - model
+        - 4
+        - 1163
+      * - transfer
+        - 4
+        - 971
+      * - startup
+        - 17
+        - 950
+      * - idd
+        - 3
+        - 644
+      * - swing_start
+        - 3
+        - 371
+      * - duty
+        - 13
+        - 348
+      * - chop_settle
+        - 13
+        - 130
+      * - counter_flow
+        - 1
+        - 99
+
+   Tried and not kept: the operating point again, since every trim transient still falls back
+   to true gmin stepping (about 1.5 s alone at tt, of some 6 s a transient). Skipping the first
+   Newton iteration (noopiter) or limiting it (itl1=30) reached the identical point only about
+   0.1 s sooner, source stepping (gminsteps=0) took 1.1 s, and a 1 GOhm shunt on every node
+   converged in 0.45 s but loads every high-impedance node. With every node set to its solution
+   by .nodeset the point took 0.06 s. The 14 nodes that a greedy search left of a set that still
+   converged without stepping (tt, code 12) are internal nodes of the poly resistors,
+   the self-excited gates and the swing amplifier, whose values follow the corner and the code,
+   so no fixed set of guesses serves every run.
+
+   Not tried: the extracted DAC holds 82 devices with all four terminals on vssa, its dummies,
+   13% of the macro's 634 devices, and ngspice evaluates each of them at every step. The
+   schematic has 10. Leaving them out of the simulated netlist would move every later device's
+   mismatch draw, so it belongs with the DAC's next drawing.

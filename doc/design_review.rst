@@ -32,14 +32,14 @@ unless a corner is named.
      - Regulated V-to-I. Matched lvt followers on vin and on the top of R, and an OTA that
        drives an NMOS pass device into R, so the top of R follows vin to within mismatch.
      - transfer and convert at ss_cold and ff_hot, stability
-     - Span 255 at every corner and at ss, 1.62 V, 85 °C. Gain 78.8 MHz/V at least (ss, 1.62 V, 85 °C). Phase margin 71.1° at least (ff_hot, 0.6 V).
+     - Span 255 at every corner and at ss, 1.62 V, 85 °C. Gain 77.7 MHz/V at least (ss_cold). Phase margin 71.1° at least (ff_hot, 0.6 V).
    * - R2
      - The transconductor's 1/gm was left out of the transfer. At ff_hot, 0.1 V, the trimmed
        local gain is 68.6 MHz/V.
      - major
      - Closed by R1, since the loop holds the top of R at vin whatever the pass device's gm.
      - transfer at ff_hot
-     - ff_hot gain 80.7 MHz/V. Loop offset under 0.65 mV (block run of the first netlist).
+     - ff_hot gain 81.7 MHz/V. Loop offset under 0.65 mV (block run of the first netlist).
    * - R3
      - At 0.1 V the DAC gate line charges from about 1.5 uA and takes 0.35 to 4 us before the
        ring can run.
@@ -47,7 +47,7 @@ unless a corner is named.
      - Bias, input stage and DAC line run while iref flows. en releases a preset that holds
        the ring with stage 1 against its input, and the tails are never switched.
      - startup at 0.1 V, the planted fault ring_no_preset
-     - The tails are never switched. Start-up 132 ns at tt, 131 ns at ss_cold, 137 ns at ff_hot. The planted fault, the preset pair left out of the delay cell, fails start-up at ff_hot only (216 ns in the CI run's patched copy, against 160 ns at tt and 145 ns at ss_cold).
+     - The tails are never switched. Start-up 129 ns at tt, 127 ns at ss_cold, 136 ns at ff_hot. The planted fault, the preset pair left out of the delay cell, fails start-up at every corner (229 ns at tt, 231 ns at ss_cold and 219 ns at ff_hot in the CI run's patched copy).
    * - R4
      - A keep-alive tail of 14% is not scaled by trim and lowers the trimmed gain to 62 MHz/V.
      - major
@@ -74,20 +74,20 @@ unless a corner is named.
      - minor
      - Wider DAC ratio, and the trim reports a code that misses 2% as out of range.
      - midscale_after_trim, trim search tests
-     - Met at all nine points, 31.64 to 32.27 MHz, codes 8 to 19. Trim search tests pass.
+     - Met at all nine points, 31.57 to 32.15 MHz, codes 8 to 19. Trim search tests pass.
    * - R8
      - At 60 s a run the benches, trims and faults need about 449 CPU-minutes.
      - major
      - Per-run budgets (trim step 10 s, transfer as one stepped transient, convert 180 s).
      - CI wall time
-     - CI 1762 s wall and 190 CPU-minutes on 8 cores in a clean-clone run with an empty HOME, with the chopped rows. A trim takes about 36 s at tt on a quiet core. The conversion with its trim took about 6 minutes alone at tt (four inputs in turn, signoff sim at tt), over its 180 s budget.
+     - CI 1665 s wall and 184 CPU-minutes on 8 cores in a clean-clone run with an empty HOME, with the chopped rows. A trim takes about 32 s at tt on a quiet core. The conversion with its trim took about 5 minutes alone at tt (four inputs in turn, make convert), over its 180 s budget.
    * - R9
      - INL is δ/6 of the range for a linear gain error, so ±12% gives 2.0% FS. The highest
        ring frequency is 102 MHz, not 100.
      - minor
      - Local gain within ±8% over the unclamped range, counter timed for 110 MHz.
      - linearity (model), transfer, counter_tb case ring_110mhz, counter_flow
-     - Least local gain 80.7 (tt), 79.0 (ss_cold) and 80.2 MHz/V (ff_hot) over the span. INL of the model 1.28% FS (tt), 1.93% (ss_cold, 0.07% FS from the limit), 1.13% (ff_hot). The counter counts 880 edges at 110 MHz and closes timing at 150 MHz.
+     - Least local gain 79.9 (tt), 77.7 (ss_cold) and 81.7 MHz/V (ff_hot) over the span. INL of the model 1.33% FS (tt), 1.87% (ss_cold, 0.13% FS from the limit), 1.07% (ff_hot). The counter counts 880 edges at 110 MHz and closes timing at 150 MHz.
    * - R10
      - A follower body tied to vdda bends the slope by only 3.5%, too little to move the
        model's INL.
@@ -95,8 +95,8 @@ unless a corner is named.
      - The planted fault is the V-to-I pass device at a tenth of its width.
      - the fault's own run against linearity
      - Not caught. The V-to-I loop drives the narrow device's gate 0.13 to 0.15 V higher and
-       holds ictl within 0.1% up to 0.6 V at every corner, so the model's INL does not move.
-       It compresses only above 0.65 V at ss_cold. Listed as a miss in signoff/pending.
+       holds ictl within 0.1% up to 0.6 V at every corner, and the model's INL moves by 0.14% FS
+       at most. It compresses only above 0.65 V at ss_cold. Listed as a miss in signoff/pending.
    * - R11
      - With the trim step at 3.2% of the base leg, ff at 1.62 V trims at code 0 with only 2.4%
        to the upper limit, so a V-to-I offset of +1.7 sigma leaves the part untrimmable. The
@@ -105,7 +105,7 @@ unless a corner is named.
      - Trim unit of 1/28 of the base leg (ratio 2.11), centred on the measured spread. Own rows
        trim ten mismatch samples at ff, 1.62 V and at ss, 1.98 V.
      - midscale_after_trim_mismatch_fast_low_supply and _slow_high_supply
-     - Met: 31.90 to 32.37 MHz at ff, 1.62 V (codes 6 to 12) and 31.69 to 32.37 MHz at ss, 1.98 V (codes 12 to 19).
+     - Met: 31.59 to 32.37 MHz at ff, 1.62 V (codes 6 to 12) and 31.64 to 32.31 MHz at ss, 1.98 V (codes 12 to 19).
    * - R12
      - A load that the swing loop drives into saturation cannot hold a fixed drop from 0.9 to
        9 uA. Its incremental resistance is about 15 times vsw/I, so 5 mV of mismatch between the
@@ -117,7 +117,7 @@ unless a corner is named.
      - replica DC sweep (design notes), swing, mismatch rows
      - The 0.7/1 load gave 1.10 to 1.36 times vsw/I from 1.5 to 10 uA at ss_cold and ff_hot
        (scratch sweep), but at ss, 1.62 V, 85 °C vc reached its floor at 10.6 uA, so the load is
-       now 1/1 (design notes). Swing 6.6% at most (ff_hot), 3.6% at ss, 1.62 V, 85 °C. Mismatch
+       now 1/1 (design notes). Swing 11.0% at most (ff_hot), 5.7% at ss, 1.62 V, 85 °C. Mismatch
        trims met.
    * - R13
      - With a saturated load the replica's gain from vc is about 50, and 60° of margin needs
@@ -141,14 +141,14 @@ unless a corner is named.
        which sat about 80 mV above its running level while the tail was switched off it. The
        tail is no longer switched, and the preset works through that node (design notes).
      - startup at every corner, startup_mismatch
-     - 132 to 138 ns at the three corners, 117 to 145 ns over ten samples at tt.
+     - 127 to 136 ns at the three corners, 113 to 148 ns over ten samples at tt.
    * - R16
      - The replica as first planned left out the keep-alive tail and the swing-enhancing PMOS,
        so the ring's swing would grow by 14% at ff_hot, 0.1 V, against 2% at 0.6 V.
      - major
      - The replica copies the whole low side of a cell, now including the tail offset.
      - swing and gain at every corner, kappa in the design notes
-     - Swing 4.7 to 10.7%. kappa was 1.5 to 3.5% over 3 to 8 uA with the offsets included (0.7/1 loads, design notes), not measured again since the current cuts.
+     - Swing 5.0 to 11.0%. kappa was 1.5 to 3.5% over 3 to 8 uA with the offsets included (0.7/1 loads, design notes), not measured again since the current cuts.
    * - R17
      - The loop's replica, amplifier and reference take the macro over the 40 uA stretch.
      - minor
@@ -163,7 +163,7 @@ unless a corner is named.
      - A converter that drives its gain node with equal mirrored currents both ways. A
        conversion window at 1.0 V must read 255.
      - converter_duty_min and _max, conversion_over_range
-     - Duty 49.9 to 52.3% over the drawn ring's range, and 44.1 to 59.1% over ten samples at
+     - Duty 50.1 to 52.3% over the drawn ring's range, and 43.9 to 59.1% over ten samples at
        ff_hot. Code 255 at 1.0 V at every corner and at ss, 1.62 V, 85 °C.
    * - R19
      - The first input pair entered moderate inversion at the top of the span, and the
@@ -173,7 +173,7 @@ unless a corner is named.
        and completes each transition. What the swing-enhancing pair and the self-excited devices
        contribute is measured.
      - gain at every corner, the design notes
-     - Gain 79.2 to 80.7 MHz/V at its least. Before the current cuts, the ring ran 7% faster without the swing-enhancing PMOS and
+     - Gain 77.7 to 81.7 MHz/V at its least. Before the current cuts, the ring ran 7% faster without the swing-enhancing PMOS and
        10% faster without the self-excited devices, at 3 uA at tt.
    * - R20
      - A chopper that swaps the follower gates and the OTA's first stage as a whole (input gates,
@@ -214,7 +214,7 @@ unless a corner is named.
      - wake at every corner (idd bench)
      - The replica's legs are not stacked, so 254 unit gates sit on ictl (about 3.9 pF with
        wiring). At ss_cold, 0.1 V the line is within 1% 6.6 us after pd falls, and no kick is
-       needed. Wake 131 to 137 ns at the three corners.
+       needed. Wake 127 to 135 ns at the three corners.
    * - R23
      - A converter cut to a 2 uA tail spreads its duty by about 8.5% at one sigma, and ten
        samples at ff_hot near 110 MHz already read 39.7% with the 3 uA tail. The power table
@@ -224,8 +224,8 @@ unless a corner is named.
        budget starts from a measurement of each block on a supply of its own.
      - converter_duty_mismatch, supply_current_budget and _fast, the block table in the
        datasheet
-     - 44.1 to 59.1% over ten samples at ff_hot with a 4 uA tail, which the faster ring
-       needed. The cut to 5 uA was not taken. 46.2 uA at tt and 50.8 uA at ff_hot, so both
+     - 43.9 to 59.1% over ten samples at ff_hot with a 4 uA tail, which the faster ring
+       needed. The cut to 5 uA was not taken. 46.2 uA at tt and 50.6 uA at ff_hot, so both
        budget rows stay open in signoff/pending with three attempts in the design notes.
    * - R24
      - One trim code serves both modes. A part with 6 mV of unchopped offset moves mid-scale by
@@ -236,7 +236,7 @@ unless a corner is named.
        frequency of both chop states, and chop_en never changes afterwards.
      - midscale_after_trim_chopped at every corner, conversion_midscale_chopped,
        conversion_span_chopped
-     - Trimmed in the chopped mode to 31.82 MHz at tt (32.21 MHz ss_cold, 32.23 MHz ff_hot), and
+     - Trimmed in the chopped mode to 31.78 MHz at tt (32.15 MHz ss_cold, 32.13 MHz ff_hot), and
        code 127 at 0.35 V at tt.
    * - R25
      - With iref absent and pd low the OTA's tail and sink are off, the pass device turns fully
@@ -247,10 +247,10 @@ unless a corner is named.
        stops every current.
      - iref_absent_current, over_range_current, over_range_code_at_vdda and pd_current at every
        corner (idd bench)
-     - With iref open the macro draws 0.01 uA at tt and 0.19 uA at ff_hot, because the
+     - With iref open the macro draws 6 nA at tt and 0.19 uA at ff_hot, because the
        current limit's own bias line rises to vdda and cuts the path of R (the pass gate itself
-       still floats high). With vin at vdda the current is 1.06 to 1.12 times that at 0.6 V and
-       the code is 255. With pd high 3.7 nA at tt, 0.26 uA at ff_hot.
+       still floats high). With vin at vdda the current is 1.06 to 1.11 times that at 0.6 V and
+       the code is 255. With pd high 3.8 nA at tt, 0.28 uA at ff_hot.
    * - R31
      - At 1.98 V, -40 °C start-up took 257 ns (ss), 202 ns (ff): the converter's switched tail
        kicked vbn and vc at en.

@@ -54,18 +54,19 @@ attempts made on them.
 |---|---|---|---|---|
 | supply current | at most 60 uA (stretch 40 uA) | 46.2 uA | tt | met (stretch missed) |
 | supply current budget | at most 38 uA | 46.2 uA | tt | missed, pending after three attempts |
-| supply current budget, fast | at most 44 uA | 50.8 uA | ff_hot | missed, pending after three attempts |
-| current with pd high, en low or high | at most 1 uA | 3.7 nA | tt (1.9 nA ss_cold, 0.28 uA ff_hot) | met |
-| wake-up from pd at 0.1 V | at most 200 ns | 133 ns | tt (132 ns ss_cold, 138 ns ff_hot) | met |
-| current with iref open | under the running current | 0.0002 of it | tt (0.0007 ss_cold, 0.0037 ff_hot) | met |
-| current with vin at vdda | at most 1.15 times that at 0.6 V | 1.111 | tt (1.064 ss_cold, 1.091 ff_hot) | met |
+| supply current budget, fast | at most 44 uA | 50.6 uA | ff_hot | missed, pending after three attempts |
+| current with pd high, en low or high | at most 1 uA | 3.8 nA | tt (1.8 nA ss_cold, 0.28 uA ff_hot) | met |
+| wake-up from pd at 0.1 V | at most 200 ns | 130 ns | tt (127 ns ss_cold, 135 ns ff_hot) | met |
+| current with iref open | under the running current | 0.0001 of it | tt (0.00003 ss_cold, 0.0037 ff_hot) | met |
+| current with vin at vdda | at most 1.15 times that at 0.6 V | 1.115 | tt (1.062 ss_cold, 1.090 ff_hot) | met |
 | code with vin at vdda | 255 | 255 | every corner | met |
-| mid-scale after trim | 31.36 to 32.64 MHz | 31.62 to 32.23 MHz | nine process and supply points at 27 C | met |
-| the same, mismatch | 31.36 to 32.64 MHz | 31.56 to 32.58 MHz | 10 samples each at tt, ff at 1.62 V, ss at 1.98 V | met |
-| gain | at least 70 MHz/V | 80.7 MHz/V | tt (79.0 ss_cold, 80.2 ff_hot, 78.8 ss at 1.62 V and 85 C) | met |
-| swing variation | under 15% | 4.7% | tt (5.9% ss_cold, 10.7% ff_hot, 5.5% ss at 1.62 V and 85 C) | met |
-| start-up at 0.1 V | at most 200 ns | 133 ns | tt (132 ns ss_cold, 138 ns ff_hot) | met |
-| start-up, mismatch | at most 200 ns | 117 to 151 ns | 10 samples at tt | met |
+| mid-scale after trim | 31.36 to 32.64 MHz | 31.57 to 32.15 MHz | nine process and supply points at 27 C | met |
+| the same, mismatch | 31.36 to 32.64 MHz | 31.42 to 32.47 MHz | 10 samples each at tt, ff at 1.62 V, ss at 1.98 V | met |
+| gain | at least 70 MHz/V | 79.9 MHz/V | tt (77.7 ss_cold, 81.7 ff_hot, 78.4 ss at 1.62 V and 85 C) | met |
+| swing variation | under 15% | 5.0% | tt (5.8% ss_cold, 11.0% ff_hot, 5.7% ss at 1.62 V and 85 C) | met |
+| start-up at 0.1 V | at most 200 ns | 129 ns | tt (127 ns ss_cold, 136 ns ff_hot) | met |
+| start-up, mismatch | at most 200 ns | 113 to 148 ns | 10 samples at tt | met |
+| start-up at 1.98 V and -40 C | at most 200 ns | 128 ns at 0.1 V, 94 ns at 0.125 V | ss with passives high (142 and 102 ns ff with passives low), each trimmed at 27 C at its process and supply | met |
 | V-to-I phase margin, worse chop state | at least 60° | 79.9° | tt (79.3° ss_cold, 71.1° ff_hot) | met |
 | swing loop phase margin | at least 60° | 66.8° | least of the three corners at 0.1 and 0.6 V | met |
 | swing loop from either rail of vc | within 2% | 1.02% | tt (1.84% at most, ff_hot) | met |
@@ -73,25 +74,25 @@ attempts made on them.
 | code at 0.35 V over temperature | 108 to 148 | 133 (ss_cold), 124 (ff_hot) | trimmed at 27 C | met |
 | code span 0.1 to 0.6 V | at least 255 | 255 | every corner, and ss at 1.62 V and 85 C | met |
 | code at 1.0 V, above the span | 255 | 255 | every corner, and ss at 1.62 V and 85 C | met |
-| converter duty cycle | 40 to 60% | 49.9 to 52.3% | every corner, over the ring's whole range | met |
-| converter duty cycle, mismatch | 40 to 60% | 44.0 to 59.1% | 10 samples at ff_hot | met |
-| linearity | INL at most 2% FS | 1.28% FS | tt (1.93% ss_cold, 1.13% ff_hot), model | met |
-| model agreement | within 3% | 0.84% | tt (0.89% ss_cold, 1.32% ff_hot), six inputs | met |
+| converter duty cycle | 40 to 60% | 50.1 to 52.3% | every corner, over the ring's whole range | met |
+| converter duty cycle, mismatch | 40 to 60% | 43.9 to 59.1% | 10 samples at ff_hot | met |
+| linearity | INL at most 2% FS | 1.33% FS | tt (1.87% ss_cold, 1.07% ff_hot), model | met |
+| model agreement | within 3% | 0.81% | tt (0.87% ss_cold, 1.36% ff_hot), six inputs | met |
 | counter bench | no failure, no unknown output | 0 and 0 (23 cases, 11 of them chopped) | Icarus, counter around the model | met |
 | counter flow | no routing violation, slack at least 0 | 0; setup 1.41 / 4.95 ns, hold 0.59 / 0.14 ns | slow / fast Liberty, 5% derate | met |
 | chopped input offset | within ±0.2 mV | -0.036 to +0.079 mV (chop low alone -5.6 to +6.2 mV) | 10 samples at tt, schematic input stage | met |
 | settling after a chop toggle | at most 1 us | 104 to 319 ns | 10 samples at tt (under 1 ns at every corner without mismatch) | met |
-| mid-scale after trim, chopped | 31.36 to 32.64 MHz | 31.82 MHz | tt (32.21 ss_cold, 32.23 ff_hot), trimmed in the chopped mode | met |
+| mid-scale after trim, chopped | 31.36 to 32.64 MHz | 31.78 MHz | tt (32.15 ss_cold, 32.13 ff_hot), trimmed in the chopped mode | met |
 | code at 0.35 V, chopped | 122 to 134 | 127 | tt | met |
 | code span, chopped | at least 255 | 255 | every corner | met |
-| linearity, chopped | INL at most 2% FS | 1.18% FS | tt, model | met |
-| model agreement, chopped | within 3% | 0.85% | tt, six inputs in each chop state | met |
+| linearity, chopped | INL at most 2% FS | 1.15% FS | tt, model | met |
+| model agreement, chopped | within 3% | 0.81% | tt, six inputs in each chop state | met |
 
-Linearity at ss_cold is met by 0.07% FS. The input stage's wider output mirror, which the
+Linearity at ss_cold is met by 0.13% FS. The input stage's wider output mirror, which the
 current limit above the span needs for headroom, raised it from 1.78% (design notes, Input stage
 at 9 uA). The model's record over temperature (doc/model_record.rst, `make model-record`, outside
-CI, run on this netlist with chop_en low) meets linearity (1.96% FS at most), model agreement
-(2.18% at most) and the drift band (codes 121.4 to 133.7 at 0.35 V) at -40, 27 and 85 °C at
+CI, run on this netlist with chop_en low) meets linearity (1.87% FS at most), model agreement
+(2.18% at most) and the drift band (codes 121.5 to 133.8 at 0.35 V) at -40, 27 and 85 °C at
 each corner.
 
 Without mismatch both chop states give the same transfer, so the chopped rows at the corners show
@@ -105,22 +106,22 @@ signoff/aurvo_dac.toml, each with zero DRC errors in KLayout's deck and Magic's 
 LVS match, and one row on the block alone: the ring's frequency with every tail at 4 uA
 (21.8 to 25.4 MHz) and the DAC's tail ratio at code 31 (3.20 to 3.25, design ratio 59/18).
 The DAC's planted fault, one unit leg drawn narrow, is caught by its LVS, and the ring's, the
-preset pair left out of the delay cell, by the start-up row (217 ns at ff_hot, 180 ns at
-ss_cold and 177 ns at tt). In signoff/aurvo.toml the counter's two faults, one bit dropped from the
+preset pair left out of the delay cell, by the start-up row (229 ns at tt, 231 ns at ss_cold
+and 219 ns at ff_hot). In signoff/aurvo.toml the counter's two faults, one bit dropped from the
 Gray-to-binary conversion and the chopped mean without its rounding, are caught by the counter
 bench (17 and 4 failing cases), and the V-to-I output mirror drawn at l=1 in place of l=6 by
-model agreement (5.4 to 7.5% at the three corners). The V-to-I pass device drawn at a tenth of its width is not caught
-by linearity, because the input stage's loop absorbs it over the whole span (design notes,
-Narrow pass device), and it stands in signoff/pending as a listed miss.
+model agreement (5.5 to 7.4% at the three corners). The V-to-I pass device drawn at a tenth of
+its width is not caught by linearity, because the input stage's loop absorbs it over the whole
+span (design notes, Narrow pass device), and it stands in signoff/pending as a listed miss.
 
 ## Set-up
 
 Two commands do everything from a fresh clone. The first draws the ring and the DAC, trims,
-converts 0.35, 0.6, 0.1 and 1.0 V at the typical corner and prints the codes. With the netlist
-before the chopper, from a fresh clone on the quiet 8-core machine of the earlier runs, it took
-126 s of wall time and 5.8 CPU-minutes, because the four conversion windows run side by side.
-It was not timed again on this netlist. `make convert CHOP_EN=1` trims and converts in the chopped
-mode instead, 0.35, 0.6 and 0.1 V, each code the mean of two windows. The second runs the tests.
+converts 0.35, 0.6, 0.1 and 1.0 V at the typical corner and prints the codes. From a fresh
+clone on a quiet 8-core machine it took 306 s of wall time and 5.1 CPU-minutes, because the
+four conversion windows run one after another. `make convert CHOP_EN=1` trims and converts in
+the chopped mode instead, 0.35, 0.6 and 0.1 V, each code the mean of two windows. The second
+runs the tests.
 
 ```
 make convert
@@ -153,20 +154,21 @@ to it.
 ## Run time
 
 `.ci/run` from a clean clone with an empty HOME, on 8 cores and timed with
-`/usr/bin/time -v bash .ci/run`, took 1762 s of wall time (29.4 minutes) and 11396 s of user
-and system time (190 CPU-minutes), inside the 30 minutes and the 200 CPU-minutes allowed but
-with little room. Almost all of it is `signoff run signoff/aurvo.toml`: 1246 s for the
-specification rows and 486 s for the five planted faults. The drawn blocks' configurations take
-under a minute each, and set-up and tests about two minutes.
+`/usr/bin/time -v bash .ci/run`, took 1665 s of wall time (27.7 minutes) and 11041 s of user
+and system time (184 CPU-minutes), inside the 30 minutes and the 200 CPU-minutes allowed.
+Almost all of it is `signoff run signoff/aurvo.toml`: 1181 s for the specification rows and
+447 s for the five planted faults. Set-up, tests and the drawn blocks' two configurations
+take the remaining 37 s.
 
 The conversion bench is the largest part (seven runs, each input a whole 8 us window of the
 macro, two windows in the chopped mode), then the 39 production trims of the trim bench and the
 trims that open every other command bench. Each bench runs its simulations one after another
-while the sign-off fills the cores, because more processes than cores cost CPU time; the model
-bench uses spare cores in the fault runs, where the sign-off takes a fault's corners in turn.
-On the same machine the two clean-clone runs before these cuts took 1994 s with 230
-CPU-minutes and 2133 s with 207. The design notes (Run time of the sign-off) give the profile
-and what was tried.
+while the sign-off fills the cores, because more processes than cores cost CPU time. The model
+bench runs its whole chain and ring curve beside its sweeps when the kernel's count of runnable
+tasks leaves cores idle, which happens in the fault runs, where the sign-off takes a fault's
+corners in turn. Two earlier clean-clone runs on the same machine, before the last cuts, took
+1862 s with 206 CPU-minutes and 1803 s with 202. The design notes (Run time of the sign-off)
+give the profile and what was tried.
 
 ## Production trim
 
