@@ -103,7 +103,7 @@ stopped for several microseconds after the supply is up, and the first codes are
 
 The macro has safe states outside that sequence. With iref absent and pd low, the bias line of
 the input stage's current limit rises to vdda and cuts the path of R, so no branch runs away
-and the macro draws 9 nA at tt and 0.19 uA at ff_hot. An input above the span, up to vdda,
+and the macro draws 6 nA at tt and 0.19 uA at ff_hot. An input above the span, up to vdda,
 reads 255, and ictl is limited to about 1.10 to 1.16 times its value at 0.6 V (a DC sweep of the
 input stage and the DAC, schematic), so the current stays within 1.15 times that at 0.6 V.
 
@@ -166,9 +166,9 @@ The supply current excludes iref. With en low the ring's tails keep flowing into
 the converter's tail into vdda, so the macro draws most of its running current while iref
 flows. At ff_hot the running current is 50.6 uA, over the 44 uA that the architecture budgets
 there, and at tt 46.2 uA against its 38 uA budget (both open in signoff/pending). With pd high
-the macro draws leakage, most of it in the converter's output mirror at ff_hot. The code at 0.35 V falls as iref rises, because
-the ring's swing is a copy of iref across a poly resistor, and rises with vdda by 2.6 to 4.0
-codes for each 0.1 V. The INL is the model's, over a slow ramp through the counter RTL, and the
+the macro draws leakage, most of it in the converter's output mirror at ff_hot. The code at
+0.35 V falls as iref rises, because the ring's swing is a copy of iref across a poly resistor,
+and rises with vdda by 2.6 to 4.0 codes for each 0.1 V. The INL is the model's, over a slow ramp through the counter RTL, and the
 model agrees with the whole macro in transistors within the figure given.
 
 The model's record (doc/model_record.rst, ``make model-record``) repeats the model bench at

@@ -410,7 +410,7 @@ Tail switch kicked the bias at en
    extracted) then gives 127.8 and 94.4 ns at ss (0.1 and 0.125 V), 142.0 and 101.5 ns at ff,
    129.1, 127.2 and 136.0 ns at tt, ss_cold and ff_hot (133, 132 and 138 ns before), and 113.4
    to 147.7 ns over the ten samples at tt. The planted fault without the preset pair still
-   misses, at 218.9 ns at ff_hot. With en low the converter now draws its tail, so the macro's
+   misses, at 218.9 ns at ff_hot (173.4 and 181.5 ns at tt and ss_cold). With en low the converter now draws its tail, so the macro's
    en-low current at 0.35 V rose from 36.3 to 40.7 uA at tt and from 38.2 to 42.9 uA at ff_hot,
    and the running and pd-high currents moved by under 0.2 uA (idd bench at tt and ff_hot). The
    duty bench's ten samples at ff_hot read 43.9 to 59.1%, and the startup bench at the seven
@@ -1293,8 +1293,12 @@ Start-up rows at the high supply, and shorter runs
      32 MHz than the result does. 38 of the 454 trim transients of that run were such codes.
    * The start-up bench raises en at 0.1 us instead of 0.5 us, and its record ends 1.5 us after
      en instead of 2 us. Every start-up figure of the three corners, the ten samples at tt and
-     the new rows came out the same to the digit, and the planted fault without the preset pair
-     read the same 219, 229 and 231 ns with the record cut at 1.5 us.
+     the new rows came out the same to the digit, because the preset holds the ring at its
+     operating point until en. The planted fault without the preset pair has nothing to hold
+     it, and its ring drifts from the operating point while en is low, so the earlier en moved
+     its figures at tt and ss_cold from 173 and 182 ns to 229 and 231 ns (219 ns at ff_hot
+     both times, CI runs before and after). Cutting the record at 1.5 us left those figures as
+     they were, read again from the second run's waveforms.
    * The model bench counts idle cores from the kernel's count of runnable tasks instead of the
      last minute's load. That load was still near eight when the fault runs began, so the first
      model run of each fault had kept to one process (185 s against about 150 s since).
